@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CONFIG := signoff/remneut.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := sparam noise function cmloop compression
+
+.PHONY: all netlist typical test check powerup crossings clean
+
+all: typical
+
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(CELLS:%=cells/%.sch) cells/coil.sym cells/coil_ct.sym cells/netlist.sh
+	bash cells/netlist.sh build/netlist
+
+# TYPICAL CORNER
+typical: netlist
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner typical > build/typical/$$bench.txt 2>&1 || exit 1; \
+	  grep -E '^'$$bench' typical:' build/typical/$$bench.txt || { cat build/typical/$$bench.txt; exit 1; }; \
+	done
+	@echo; echo "Results at typical, schematic:"; cat build/typical/*.txt | grep '^row ' | sort -u
+
+# UNIT TESTS
+test:
+	tclsh tests/all.tcl
+
+# SIGN-OFF
+check: test netlist
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== pending"; cat signoff/pending; exit $$status
+
+# POWER-UP RAMP, OUTSIDE CI
+powerup: netlist
+	@mkdir -p build/records
+	signoff sim $(CONFIG) powerup --corner typical 2>&1 | tee build/records/powerup_typical.txt
+	signoff sim $(CONFIG) powerup --corner slow_cold 2>&1 | tee build/records/powerup_slow_cold.txt
+
+# CROSSINGS, OUTSIDE CI
+CROSSINGS := fast_hot_low slow_cold_high skew_under_cold skew_under_hot skew_over_cold skew_over_hot
+crossings: netlist
+	@mkdir -p build/records
+	@for corner in $(CROSSINGS); do \
+	  for bench in sparam function cmloop; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/records/crossings.txt; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+remneut differential noise figure at 24.125 GHz
+.include ../spice/remneut_core.spice
+.include ../spice/remneut.spice
+.include reference.spice
+* .noise is wrong under KLU
+.option sparse
+
+Vdd vdd 0 dc {vdd}
+Vddref vddref 0 dc {vdd}
+Xreference iref vddref 0 bench_reference
+Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+
+* SOURCE AND LOAD
+Vemf emf 0 dc 0 ac 1
+Esourcep emfp 0 emf 0 0.5
+Esourcen emfn 0 emf 0 -0.5
+Rsourcep emfp rfinp 50
+Rsourcen emfn rfinn 50
+* the load is the next stage, so its noise is left out
+Rloadp rfoutp 0 50 noisy=0
+Rloadn rfoutn 0 50 noisy=0
+
+* TEMPERATURE SENSE
+Btemp tsense 0 V = temper
+Rtemp tsense 0 1k
+
+.control
+op
+let kelvin = 273.15 + v(tsense)
+noise v(rfoutp,rfoutn) Vemf lin 1 24.125e9 24.125e9
+setplot noise1
+let total = onoise_spectrum^2
+setplot op1
+ac lin 1 24.125e9 24.125e9
+let gain = mag(v(rfoutp)-v(rfoutn))
+
+* F referred to 290 K: the source resistors sit at the circuit temperature
+let boltzmann = 1.380649e-23
+let source = 4*boltzmann*op1.kelvin*100*gain^2
+let factor = 1 + (noise1.total - source)/(4*boltzmann*290*100*gain^2)
+let nf_db = 10*log10(factor)
+print nf_db
+.endc
+.end

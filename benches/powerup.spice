@@ -1,0 +1,26 @@
+remneut power-up: vdd and the reference ramped from zero
+.include ../spice/remneut_core.spice
+.include ../spice/remneut.spice
+.include reference.spice
+
+Vdd vdd 0 dc 0 pwl(0 0 20n {vdd})
+Vddref vddref 0 dc 0 pwl(0 0 20n {vdd})
+Xreference irefsrc vddref 0 bench_reference ramp_from=0 ramp_time=20n
+Vref irefsrc iref dc 0
+Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+Rsourcep rfinp 0 50
+Rsourcen rfinn 0 50
+Rloadp rfoutp 0 50
+Rloadn rfoutn 0 50
+
+.save v(vdd) i(vdd) i(vref) v(iref)
+
+.control
+tran 1p 60n
+meas tran idd_amp avg i(vdd) from=50n to=60n
+meas tran iref_a avg i(vref) from=50n to=60n
+meas tran vbias avg v(iref) from=50n to=60n
+let pair_ratio = -idd_amp/2/iref_a
+print pair_ratio
+.endc
+.end

@@ -1,0 +1,577 @@
+package require Tcl 8.6
+
+namespace eval rfpost {
+    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable largest 1.7976931348623157e308
+    variable pi [expr {acos(-1.0)}]
+    variable minimumStepsPerCycle 8
+    variable figures {}
+}
+
+# ERRORS AND NUMBERS
+
+proc rfpost::fail {message} {
+    throw {RFPOST FAIL} $message
+}
+
+proc rfpost::within {label body} {
+    try {
+        uplevel 1 $body
+    } trap {RFPOST FAIL} message {
+        fail "$label: $message"
+    }
+}
+
+proc rfpost::finite {value} {
+    variable largest
+    expr {$value == $value && abs($value) <= $largest}
+}
+
+proc rfpost::number {text where} {
+    variable numberPattern
+    if {[regexp -nocase {^[-+]?(nan|inf)} $text]} {
+        fail "$where: \"$text\" is not a finite number"
+    }
+    if {![regexp $numberPattern $text]} {
+        fail "$where: cannot read \"$text\" as a number"
+    }
+    set value [scan $text %g]
+    if {![finite $value]} {
+        fail "$where: \"$text\" is not a finite number"
+    }
+    return $value
+}
+
+proc rfpost::db20 {value where} {
+    if {![finite $value] || $value <= 0.0} {
+        fail "$where: cannot take dB of $value"
+    }
+    expr {20.0 * log10($value)}
+}
+
+# DATA FILES
+
+proc rfpost::readLines {path} {
+    if {![file isfile $path]} {
+        fail "[file tail $path]: file not found in [file dirname $path]"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "[file tail $path]: cannot open: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    split $text \n
+}
+
+proc rfpost::readTable {path} {
+    variable numberPattern
+    set label [file tail $path]
+    set lines [readLines $path]
+
+    set names {}
+    set lineNumber 0
+    foreach line $lines {
+        incr lineNumber
+        if {[string trim $line] ne ""} {
+            set names [regexp -all -inline {\S+} $line]
+            break
+        }
+    }
+    if {![llength $names]} {
+        fail "$label: empty file, no column names"
+    }
+    foreach name $names {
+        if {[regexp $numberPattern $name]} {
+            fail "$label: first line holds numbers, not column names (wr_vecnames not set?)"
+        }
+    }
+
+    # Rows of plain decimals with two-digit exponents are kept as written, for speed on long
+    # records. Any other row is read field by field, which catches NaN, overflow and octal-looking
+    # integers that expr would misread.
+    set width [llength $names]
+    set token {[-+]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,2})?|[0-9]+[eE][-+]?[0-9]{1,2}|0|[1-9][0-9]*)}
+    set plain "^\\s*${token}(?:\\s+${token}){[expr {$width - 1}]}\\s*\$"
+    set rows {}
+    foreach line [lrange $lines $lineNumber end] {
+        incr lineNumber
+        if {[regexp $plain $line]} {
+            lappend rows $line
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            fail "$label line $lineNumber: [llength $fields] fields, header has $width"
+        }
+        set row {}
+        foreach field $fields name $names {
+            lappend row [number $field "$label line $lineNumber column $name"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        fail "$label: fewer than two rows of data"
+    }
+
+    dict create path $path names $names rows $rows
+}
+
+proc rfpost::column {table name} {
+    set names [dict get $table names]
+    set label [file tail [dict get $table path]]
+    set index [lsearch -all -exact $names $name]
+    if {![llength $index]} {
+        set index [lsearch -all -exact -nocase $names $name]
+    }
+    if {![llength $index]} {
+        fail "$label: no column $name (columns: $names)"
+    }
+    if {[llength $index] > 1} {
+        fail "$label: column $name appears [llength $index] times"
+    }
+    set index [lindex $index 0]
+    lmap row [dict get $table rows] {lindex $row $index}
+}
+
+proc rfpost::checkRising {values label strict} {
+    set previous [lindex $values 0]
+    set index 0
+    foreach value [lrange $values 1 end] {
+        incr index
+        if {$value < $previous || ($strict && $value == $previous)} {
+            fail "$label: not rising at sample $index ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+# PARAMETER FILES
+
+proc rfpost::readParams {path} {
+    set label [file tail $path]
+    set values {}
+    set lineNumber 0
+    foreach line [readLines $path] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "$label line $lineNumber: expected \"key value\", got \"[string trim $line]\""
+        }
+        lassign $fields key value
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
+            fail "$label line $lineNumber: expected \"key value\", got \"[string trim $line]\""
+        }
+        if {[dict exists $values $key]} {
+            fail "$label line $lineNumber: key $key given twice"
+        }
+        dict set values $key $value
+    }
+    dict create path $path values $values
+}
+
+proc rfpost::param {params key} {
+    set label [file tail [dict get $params path]]
+    if {![dict exists $params values $key]} {
+        fail "$label: missing key $key"
+    }
+    number [dict get $params values $key] "$label key $key"
+}
+
+proc rfpost::positiveParam {params key} {
+    set value [param $params $key]
+    if {$value <= 0.0} {
+        fail "[file tail [dict get $params path]]: $key must be positive, got $value"
+    }
+    return $value
+}
+
+# INTERPOLATION
+
+proc rfpost::bracket {xs x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc rfpost::interpolate {xs ys x} {
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$x < $first || $x > $last} {
+        fail "cannot interpolate at $x outside \[$first, $last\]"
+    }
+    set i [bracket $xs $x]
+    set x0 [lindex $xs $i]
+    set x1 [lindex $xs $i+1]
+    set y0 [lindex $ys $i]
+    set y1 [lindex $ys $i+1]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# TONE AMPLITUDE
+
+proc rfpost::cycleWindow {f0 tStart tStop} {
+    if {![finite $f0] || $f0 <= 0.0} {
+        fail "tone frequency must be positive, got $f0"
+    }
+    set period [expr {1.0 / $f0}]
+    set cycles [expr {int(floor(($tStop - $tStart) / $period * (1.0 + 1e-12)))}]
+    if {$cycles < 1} {
+        fail [format "window %.6g s to %.6g s holds no whole cycle of %.6g Hz" $tStart $tStop $f0]
+    }
+
+    # Anchor at the window end, the most settled part of the record.
+    list [expr {$tStop - $cycles * $period}] $tStop $cycles
+}
+
+proc rfpost::toneAmplitude {times values f0 tStart tStop} {
+    variable pi
+    variable minimumStepsPerCycle
+    lassign [cycleWindow $f0 $tStart $tStop] start stop cycles
+
+    # Times are written to a few digits, so a window may overhang the record end by round-off.
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1e-3 / $f0}]
+    if {$stop > $last && $stop - $last <= $slack} {
+        set stop $last
+        set start [expr {$stop - $cycles / $f0}]
+    }
+    if {$start < $first && $first - $start <= $slack} {
+        set start $first
+    }
+    if {$start < $first || $stop > $last} {
+        fail [format "window %.6g s to %.6g s reaches outside the record %.6g s to %.6g s" \
+            $start $stop $first $last]
+    }
+
+    set ts [list $start]
+    set xs [list [interpolate $times $values $start]]
+    set i [expr {[bracket $times $start] + 1}]
+    set count [llength $times]
+    while {$i < $count && [lindex $times $i] < $stop} {
+        if {[lindex $times $i] > $start} {
+            lappend ts [lindex $times $i]
+            lappend xs [lindex $values $i]
+        }
+        incr i
+    }
+    lappend ts $stop
+    lappend xs [interpolate $times $values $stop]
+
+    set period [expr {1.0 / $f0}]
+    set limit [expr {$period / $minimumStepsPerCycle}]
+    set omega [expr {2.0 * $pi * $f0}]
+    set sumCos 0.0
+    set sumSin 0.0
+    set tPrevious [lindex $ts 0]
+    set cPrevious [expr {[lindex $xs 0] * cos($omega * $tPrevious)}]
+    set sPrevious [expr {[lindex $xs 0] * sin($omega * $tPrevious)}]
+    foreach t [lrange $ts 1 end] x [lrange $xs 1 end] {
+        set h [expr {$t - $tPrevious}]
+        if {$h > $limit} {
+            fail [format "time step %.4g s at %.6g s is coarser than 1/%d of the %.4g s period" \
+                $h $tPrevious $minimumStepsPerCycle $period]
+        }
+        set c [expr {$x * cos($omega * $t)}]
+        set s [expr {$x * sin($omega * $t)}]
+        set sumCos [expr {$sumCos + 0.5 * ($c + $cPrevious) * $h}]
+        set sumSin [expr {$sumSin + 0.5 * ($s + $sPrevious) * $h}]
+        set tPrevious $t
+        set cPrevious $c
+        set sPrevious $s
+    }
+
+    # Phase refers to absolute time, so amplitudes from one record compare directly.
+    set scale [expr {2.0 / ($stop - $start)}]
+    list [expr {$scale * $sumCos}] [expr {-$scale * $sumSin}]
+}
+
+proc rfpost::magnitude {z} {
+    lassign $z re im
+    expr {hypot($re, $im)}
+}
+
+proc rfpost::transducerGainDb {emf out} {
+    set emfMagnitude [magnitude $emf]
+    if {$emfMagnitude <= 0.0} {
+        fail "source EMF has no tone at f0"
+    }
+    db20 [expr {2.0 * [magnitude $out] / $emfMagnitude}] "gain"
+}
+
+# BIAS CHECK
+
+proc rfpost::pairRatio {ipair iref} {
+    if {$iref == 0.0} {
+        fail "reference current is zero"
+    }
+    set ratio [expr {$ipair / $iref}]
+    if {abs($ratio / 8.0 - 1.0) > 0.2} {
+        fail [format "pair current %.4g A is %.3f times iref %.4g A, more than 20%% away from 8" \
+            $ipair $ratio $iref]
+    }
+    return $ratio
+}
+
+# COMPRESSION
+
+proc rfpost::stepWindows {t0 step settle count} {
+    if {$step <= 0.0} {
+        fail "step length must be positive, got $step"
+    }
+    if {$settle < 0.0 || $settle >= 1.0} {
+        fail "settle share must lie in \[0, 1), got $settle"
+    }
+    if {$count != floor($count) || $count < 2} {
+        fail "step count must be a whole number of at least 2, got $count"
+    }
+    set windows {}
+    for {set k 0} {$k < int($count)} {incr k} {
+        lappend windows [list [expr {$t0 + ($k + $settle) * $step}] [expr {$t0 + ($k + 1) * $step}]]
+    }
+    return $windows
+}
+
+proc rfpost::stepTable {time emf out coll f0 windows pFirst pStep} {
+    set steps {}
+    set k 0
+    foreach window $windows {
+        lassign $window start stop
+        set power [expr {$pFirst + $k * $pStep}]
+        within [format "step %d (%.2f dBm)" $k $power] {
+            set emfTone [toneAmplitude $time $emf $f0 $start $stop]
+            set outTone [toneAmplitude $time $out $f0 $start $stop]
+            set collTone [toneAmplitude $time $coll $f0 $start $stop]
+            lappend steps [dict create power $power \
+                gain [transducerGainDb $emfTone $outTone] coll [magnitude $collTone]]
+        }
+        incr k
+    }
+    return $steps
+}
+
+proc rfpost::compressionPoint {powers gains} {
+    set target [expr {[lindex $gains 0] - 1.0}]
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set gain [lindex $gains $k]
+        if {$gain <= $target} {
+            set p0 [lindex $powers $k-1]
+            set p1 [lindex $powers $k]
+            set g0 [lindex $gains $k-1]
+            return [expr {$p0 + ($p1 - $p0) * ($target - $g0) / ($gain - $g0)}]
+        }
+    }
+    fail [format "gain never falls 1 dB below %.3f dB between %.2f and %.2f dBm" \
+        [lindex $gains 0] [lindex $powers 0] [lindex $powers end]]
+}
+
+proc rfpost::amplitudeAtPower {powers amplitudes power} {
+    set first [lindex $powers 0]
+    set last [lindex $powers end]
+    if {$power < $first - 1e-9 || $power > $last + 1e-9} {
+        fail [format "%.2f dBm lies outside the swept range %.2f to %.2f dBm" $power $first $last]
+    }
+    set levels {}
+    foreach amplitude $amplitudes {
+        lappend levels [db20 $amplitude "amplitude at $power dBm"]
+    }
+    set power [expr {min(max($power, $first), $last)}]
+    expr {pow(10.0, [interpolate $powers $levels $power] / 20.0)}
+}
+
+# LOOP PHASE
+
+proc rfpost::unwrapDegrees {res ims} {
+    variable pi
+    set phases {}
+    set previous {}
+    foreach re $res im $ims {
+        set principal [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous eq ""} {
+            set phase $principal
+        } else {
+            set step [expr {$principal - $previousPrincipal}]
+            set step [expr {$step - 360.0 * round($step / 360.0)}]
+            set phase [expr {$previous + $step}]
+        }
+        lappend phases $phase
+        set previous $phase
+        set previousPrincipal $principal
+    }
+    return $phases
+}
+
+proc rfpost::oddMultiplesBetween {low high} {
+    # Half-open (low, high], so a phase landing on a multiple counts once.
+    set multiples {}
+    set m [expr {int(ceil(($low - 180.0) / 360.0))}]
+    for {} {1} {incr m} {
+        set c [expr {180.0 + 360.0 * $m}]
+        if {$c > $high} {
+            break
+        }
+        if {$c > $low} {
+            lappend multiples $c
+        }
+    }
+    return $multiples
+}
+
+proc rfpost::distanceToOddMultiple {phase} {
+    set nearest [expr {180.0 + 360.0 * round(($phase - 180.0) / 360.0)}]
+    expr {abs($phase - $nearest)}
+}
+
+proc rfpost::loopFigure {frequencies res ims} {
+    if {[llength $frequencies] < 2} {
+        fail "fewer than two frequency points"
+    }
+    checkRising $frequencies "frequency" 1
+    set phases [unwrapDegrees $res $ims]
+    set levels {}
+    foreach re $res im $ims f $frequencies {
+        lappend levels [db20 [expr {hypot($re, $im)}] "|RR| at $f Hz"]
+    }
+
+    set crossings {}
+    if {[distanceToOddMultiple [lindex $phases 0]] == 0.0} {
+        lappend crossings [list [lindex $levels 0] [lindex $frequencies 0]]
+    }
+    for {set i 0} {$i < [llength $phases] - 1} {incr i} {
+        set a [lindex $phases $i]
+        set b [lindex $phases $i+1]
+        if {$a == $b} {
+            continue
+        }
+        if {$b > $a} {
+            set multiples [oddMultiplesBetween $a $b]
+        } else {
+            set multiples [oddMultiplesBetween [expr {-$a}] [expr {-$b}]]
+        }
+        foreach c $multiples {
+            if {$b < $a} {
+                set c [expr {-$c}]
+            }
+            set share [expr {($c - $a) / ($b - $a)}]
+            set fLow [lindex $frequencies $i]
+            set fHigh [lindex $frequencies $i+1]
+            set levelLow [lindex $levels $i]
+            set levelHigh [lindex $levels $i+1]
+            lappend crossings [list [expr {$levelLow + $share * ($levelHigh - $levelLow)}] \
+                [expr {$fLow + $share * ($fHigh - $fLow)}]]
+        }
+    }
+
+    if {[llength $crossings]} {
+        set worst [lindex [lsort -real -decreasing -index 0 $crossings] 0]
+        return [dict create level [lindex $worst 0] frequency [lindex $worst 1] \
+            kind crossing crossings [llength $crossings]]
+    }
+
+    set best {}
+    foreach phase $phases level $levels f $frequencies {
+        set distance [distanceToOddMultiple $phase]
+        if {$best eq "" || $distance < [lindex $best 0]
+                || ($distance == [lindex $best 0] && $level > [lindex $best 1])} {
+            set best [list $distance $level $f]
+        }
+    }
+    dict create level [lindex $best 1] frequency [lindex $best 2] \
+        kind "closest approach" crossings 0
+}
+
+proc rfpost::loopFile {path} {
+    set name [string range [file rootname [file tail $path]] [string length cmloop_] end]
+    if {$name eq ""} {
+        fail "[file tail $path]: empty case name"
+    }
+    set table [readTable $path]
+    set frequencies [column $table frequency]
+    set res [column $table rr_re]
+    set ims [column $table rr_im]
+    within [file tail $path] {
+        set figure [loopFigure $frequencies $res $ims]
+    }
+    dict set figure name $name
+}
+
+proc rfpost::worstCase {figures} {
+    set worst {}
+    foreach figure $figures {
+        if {$worst eq "" || [dict get $figure level] > [dict get $worst level]} {
+            set worst $figure
+        }
+    }
+    return $worst
+}
+
+# POST SCRIPTS
+
+proc rfpost::folder {arguments} {
+    if {[llength $arguments] > 1} {
+        fail "expected at most one argument, the run folder; got: $arguments"
+    }
+    if {[llength $arguments] == 1} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        fail "no run folder: set SIGNOFF_DIR or give the folder as the first argument"
+    }
+    if {![file isdirectory $folder]} {
+        fail "run folder $folder does not exist"
+    }
+    return $folder
+}
+
+proc rfpost::figure {name value} {
+    variable figures
+    if {![finite $value]} {
+        fail "figure $name is not a finite number: $value"
+    }
+    lappend figures $name $value
+}
+
+proc rfpost::note {text} {
+    puts "# $text"
+}
+
+# Figures are held back until the whole post succeeds, so a failed run prints none.
+proc rfpost::run {post body} {
+    variable figures
+    set figures {}
+    try {
+        uplevel #0 $body
+    } trap {RFPOST FAIL} message {
+        flush stdout
+        puts stderr "$post: $message"
+        exit 1
+    } on error {message options} {
+        flush stdout
+        puts stderr "$post: internal error: $message"
+        puts stderr [dict get $options -errorinfo]
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.4f" $name $value]
+    }
+    flush stdout
+    exit 0
+}

@@ -1,0 +1,60 @@
+Design notes
+============
+
+Failures met while bringing up the first circuit, each with its cause and the fix. Figures are
+from schematic runs at the typical corner unless a corner is named.
+
+Input match with a large base damper
+------------------------------------
+
+With 100 fF damper capacitors at the bases, the differential input of one side measured
+2.1 - j48 ohm at the base. The damper dominated the base capacitance, so the input Q was about
+23 and a coil of Q 12 lost more power than the base took: Sdd11 stayed near -2 dB and Sdd21
+near 10.7 dB. We cut the base dampers to 24.6 fF (base impedance 5.9 - j73 ohm) and moved the
+common-mode damping to the collectors, where the coil tunes out a 387 fF damper with no loss of
+its own. The cmloop figure went from -8.5 dB to -11.3 dB, and Sdd11 to -13 dB with a shunt
+capacitor at each input port.
+
+Tuned networks centred too low
+------------------------------
+
+The first tuning put the gain peak at 22.5 GHz at typical. The slow corners shift every
+capacitor up by 10 percent and lower gm, so slow_hot gave only 10.6 dB at 24.125 GHz. We
+retuned both networks to peak near 24.1 GHz at typical (Lin 675 pH, output coil 2 x 55 pH),
+which put slow_hot at 13.0 dB and kept fast_cold matched.
+
+Neutralization against lot skew
+-------------------------------
+
+With Cn at 0.94 of the effective Cbc (14.0 fF against 14.9 fF), isolation at the cap bcs /
+hbt wcs skew was -29.3 dB. The HBT's effective Cbc moves by 8.7 percent between its corners and
+the MIM by 10 percent, and the gain is highest where the lots skew the other way, so the best
+nominal ratio is not midway. Cn at 14.4 fF and a 190 ohm load give -31.1 dB at the
+under-neutralized skew and -31.3 dB at the over-neutralized one, with K of 1.86 there.
+
+Return ratio through a port of the pair
+---------------------------------------
+
+A double-injection probe at the pair's collector ports returned RR = 0 at every frequency. The
+Cn and Cbc paths both close inside the pair, so with the probe at its port the loop never passes
+through it. The cmloop bench now takes RR from the core's common-mode y-parameters and the
+admittances of the two networks.
+
+Bench reference headroom
+------------------------
+
+A 40 um PMOS mirror needed 0.8 V of source-gate voltage and, with only 0.19 V across the output
+device at slow_cold, delivered 0.49 mA instead of 0.625 mA. Widened to 320 um at 1 um length, it
+delivers 0.578 mA at slow_cold and 0.607 mA at typical; the function bench checks the pair
+current against eight times the measured iref, not the nominal value.
+
+Simulator traps
+---------------
+
+- ngspice 45 crashed with a segmentation fault in ``meas`` on ``vdb()`` of a complex
+  S-parameter vector. The decks take ``db()`` into a real vector first.
+- ``tran`` in a control block does not accept ``{param}`` arguments (TSTOP is read as zero), and
+  the control block cannot read ``vdd``. The decks use numbers there and measure the supply
+  voltage.
+- The circuit temperature is not visible in the control block, so the noise bench reads it from
+  a behavioural source, ``V = temper``.

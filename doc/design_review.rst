@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand on the kit's npn13G2 card, its corner and mismatch libraries and the
+sign-off tool's documentation, and reported only faults that they could show. A second reading
+of the plan added two cases (S1 and S2). The table keeps each finding, what we changed and what
+now covers it. Figures in the last column come from the schematic runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A bare output network (coil and DC block into 50 ohm) leaves Sdd21 near 25 dB. Isolation
+       follows Sdd21 - 33 dB + 20 log(e), so the -30 dB row would tolerate only 6 to 9 percent
+       of neutralization error, and the collector swing at -23 dBm would compress the stage.
+     - serious
+     - A resistive load across the collectors (rppd, 190 ohm) holds Sdd21 near 16 dB at
+       typical. The isolation budget is written as Sdd21 - 33 dB + 20 log(e).
+     - sparam prints sdd21_db beside sdd12_db at every corner; compression prints
+       coll_amp_m23_mv.
+   * - R2
+     - One Nx=8 device a side gets a single 10 percent area draw, so the differential
+       neutralization error has a sigma near 7 percent and isolation_mismatch fails.
+     - serious
+     - Each side is eight separate Nx=1 instances with no m=, and the replica is one such unit.
+     - isolation_mismatch, 20 fixed seeds at typical and slow_cold.
+   * - R3
+     - With Cn 2 percent above the effective Cbc, K falls below 1 between 42 and 55 GHz, and a
+       cap wcs / hbt bcs crossing oscillates.
+     - serious
+     - Cn sits slightly under the effective Cbc, and the resistive load and the common-mode
+       dampers hold K well above 1. With Cn at 1.2 times Cbc the schematic still gives K of 1.2
+       at typical, so the margin is larger than the hand estimate.
+     - stability_k at every corner; the over-neutralized skew corners (S1).
+   * - R4
+     - The common-mode loop crosses 180 degrees near 20 GHz with gain above 0 dB when a port's
+       common mode is left open. Rf cannot damp it, because vbias is decoupled.
+     - serious
+     - Two cap_cmim from the bases to an rppd return (remneut_feed) and two from the collectors
+       (remneut_match_out). Differential mode sees only the capacitors.
+     - cmloop over three common-mode terminations at each port, nine cases, every corner.
+   * - R5
+     - A Tian probe's T is the negative of the return ratio, so a stable loop read against a
+       180 degree rule looks unstable.
+     - serious
+     - The figure is the return ratio RR, positive for negative feedback, oscillation at
+       RR = -1. The post counts crossings of every odd multiple of 180 degrees on the unwrapped
+       phase. The Cn and Cbc loop closes inside the pair, so a probe at a port of the pair
+       splits nothing. The bench therefore takes RR = -y12 y21 / ((y11 + ys)(y22 + yl)) from
+       the core's common-mode y-parameters and the networks' admittances.
+     - tests/rfpost.test: a loop that never crosses, one that crosses at -6.0 dB, and the
+       sign-flipped data giving another answer.
+   * - R6
+     - Ramping vdd and the reference from zero stalls ngspice in npn13G2 self-heating at cold
+       corners, which voids the function rows.
+     - serious
+     - The function transient starts from the operating point, waits 30 ns, then applies the
+       tone, and fails when the pair current is more than 20 percent from eight times iref.
+       method=gear and reltol=1e-4 are in the [spice] options. The ramp is make powerup,
+       outside CI.
+     - function at typical, slow_cold, slow_hot and fast_cold with no "Timestep too small" in
+       the logs.
+   * - R7
+     - A replica fault at the pair's size cannot fail a row at the first-cut gain, and a
+       schematic-only Cn fault does not change an extracted netlist.
+     - serious
+     - The replica fault (eight replica units) aims at gain and the model's gain. The Cn fault
+       aims at isolation, and once the pair is drawn it patches the schematic and the layout
+       script together.
+     - Not built yet; both faults stand in signoff/pending until their rows pass at every
+       corner.
+   * - R8
+     - Compression is worst at fast_cold, and slow bias and thermal settling would make each
+       power step long.
+     - serious
+     - Rf and the base capacitance give a bias time constant near 1 ns, so 10 ns steps settle.
+     - compression at every corner; CPU time recorded in the closing note of each landing.
+   * - R9
+     - A centre-tapped coil with R = w0 L / 12 per half has a differential Q of 12 (1 + k).
+     - minor
+     - R per half is w0 L (1 + k) / 12.
+     - tests/coil.test runs benches/coil_q.spice: single Q 12.00, differential Q 12.00,
+       common-mode Q 3.00.
+   * - R10
+     - A signed model gain error of -0.9 dB meets a lone max of 0.5.
+     - minor
+     - gain_error_db is a magnitude.
+     - Comes with the model.
+   * - R11
+     - The operating-point table gave Vbe 0.68 V at slow_hot.
+     - minor
+     - The function bench prints vbias and the PMOS drain-source voltage at every corner.
+     - function: vds_reference 0.19 V at slow_cold, the smallest.
+   * - S1
+     - MIM and HBT lots move apart. At cap wcs with hbt bcs Cn/Cbc rises to about 1.12, at cap
+       bcs with hbt wcs it falls to about 0.77, and no nominal Cn meets isolation at both
+       with 17 dB of gain.
+     - serious
+     - Held for the plan. With Cn at 0.94 of Cbc the schematic gave -29.3 dB at the
+       under-neutralized skew. Cn moved to 14.4 fF (about 0.97 of Cbc) and the load to 190 ohm
+       (Sdd21 near 15.8 dB at typical), which gives -31.1 dB at both skews and K of 1.86 at the
+       over-neutralized one. The four skew corners are kept in the project's configuration.
+     - Rows at the corners skew_under_cold, skew_under_hot, skew_over_cold and skew_over_hot.
+   * - S2
+     - The assembled core would get no LVS or extraction, only its three leaf cells, so a
+       missing vbias strap or a short between cells would pass every row.
+     - serious
+     - Held for the plan. The core gets its own layout key with DRC, LVS and extraction of the
+       whole core, and the binding rows are simulated on that netlist.
+     - Not built yet; listed in signoff/pending with the layout.

@@ -1,0 +1,72 @@
+# remneut
+
+remneut is a 24 GHz differential receive amplifier for an FMCW level radar, on IHP SG13G2. It is
+a pseudo-differential common-emitter pair of npn13G2 HBTs with grounded emitters. Two
+cross-coupled cap_cmim capacitors, each from one collector to the opposite base, cancel the
+collector-base capacitance, so the stage is nearly unilateral at 24.125 GHz and keeps the
+transmitter leakage away from the antenna. A diode-connected replica sets the pair current from
+a reference current, an rppd base feed carries the bias to the bases, and lumped matching
+networks with coils of Q 12 sit outside the core. Common-mode dampers at the bases and at the
+collectors hold the common-mode loop, which the neutralizing capacitors make regenerative.
+
+```
+            remneut (spice/remneut.spice)
+ rfinp ─┐  ┌──────────────┐   ┌───────────────────────────────┐   ┌────────────────┐ ┌─ rfoutp
+        ├──┤ match_in     ├─bp┤ pair: 2 x 8 npn13G2 units      ├cp─┤ match_out      ├─┤
+ rfinn ─┘  │ shunt C,     ├─bn┤ Cn1 outp→inn, Cn2 outn→inp     ├cn─┤ centre-tapped  │ └─ rfoutn
+           │ DC block,    │   └───────────────────────────────┘   │ coil, load,    │
+           │ coil         │     ▲ bp, bn                           │ CM damper,     │
+           └──────────────┘   ┌─┴──────────────────┐  ┌────────┐  │ DC blocks      │
+                              │ feed: Rf, Cdec,    ├──┤ mirror ├──┘────────┬───────┘
+                              │ CM damper          │vb│ QR, Rm │── iref    vdd (centre tap)
+                              └────────────────────┘  └────────┘
+                              core (spice/remneut_core.spice): pair + feed + mirror
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfinp, rfinn | in | differential RF input, 100 ohm |
+| rfoutp, rfoutn | out | differential RF output, 100 ohm |
+| iref | in | bias reference, 0.625 mA into the replica mirror (node vbias) |
+| vdd | supply | 1.14 to 1.26 V, at the output coil's centre tap |
+| vss | supply | ground and substrate |
+
+## Results
+
+Worst value of each row over the four locked corners and the four lot-skew corners, from the
+`signoff run signoff/remneut.toml` of the landing that carries this table. Every figure is from
+the schematic, with estimated wire loads; nothing is drawn or extracted yet.
+
+RESULTS_TABLE
+
+## Use
+
+    make          # netlists, then the main benches at the typical corner and the results table
+    make check    # unit tests, then signoff run on each configuration in signoff/
+
+`make powerup` ramps vdd and the reference from zero and records what it shows in
+build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
+current.
+
+## Tools
+
+- `signoff`, the sign-off command of this machine. Its last line is the verdict, and only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
+  signoff/pending.
+- ngspice 45 with the kit's OSDI models, xschem 3.4, and the IHP SG13G2 kit under PDK_ROOT
+  (/opt/pdk).
+- Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
+  checks for the rest.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, the coil symbols, the script that types out the schematics, the netlisting script |
+| spice/ | remneut_core.spice, remneut.spice, coil.spice |
+| benches/ | ngspice decks, the bench reference, the Tcl post scripts |
+| signoff/ | remneut.toml, the locked remneut.limits.toml, pending |
+| tests/ | tcltest unit tests; cases/ holds their own inputs |
+| doc/ | design_review.rst, design_notes.rst |
