@@ -8,9 +8,13 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression
 
-.PHONY: all netlist typical test check powerup crossings clean
+.PHONY: all schematics netlist typical test check powerup crossings clean
 
 all: typical
+
+# The schematics are typed out by cells/draw_schematics.tcl; tests/schematics.test holds them equal.
+schematics:
+	tclsh cells/draw_schematics.tcl cells
 
 netlist: $(NETLISTS)
 

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -300 -320 0 0 0.3 0.3 {}
 T {Rfp, Rfn 0.5 x 10 um, 5.2 kohm: base
 current drop of 8 mV, bias time
 constant near 1 ns with the base

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -360 -190 0 0 0.3 0.3 {}
 T {Cshp, Cshn shunt 10.5 x 10.5 um,
 167 fF: with Lin, transforms the
 50 ohm port down to the base

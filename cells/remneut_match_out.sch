@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -360 -230 0 0 0.3 0.3 {}
 T {L 2 x 55 pH, k 0.6: tunes the
 collector capacitance and the damper
 caps to 24.1 GHz, Q 12 differential} -300 -150 0 0 0.3 0.3 {}

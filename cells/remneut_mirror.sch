@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -420 -240 0 0 0.3 0.3 {}
 T {QR: one unit of the pair, same Vbe
 at 1/8 of a side's current} -420 380 0 0 0.3 0.3 {}
 T {Rm1..Rm8: Rm = 8 Rf as eight Rf

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} 40 -240 0 0 0.3 0.3 {}
 T {Qp1..Qp8, Qn1..Qn8: eight separate Nx=1 units a side; each instance gets its own mismatch
 draw, so 8 units give about 2.5 % sigma per side} 100 120 0 0 0.3 0.3 {}
 T {Cn1, Cn2 3.05 x 3.05 um, 14.4 fF: 0.97 of

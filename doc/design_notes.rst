@@ -12,8 +12,8 @@ With 100 fF damper capacitors at the bases, the differential input of one side m
 23 and a coil of Q 12 lost more power than the base took: Sdd11 stayed near -2 dB and Sdd21
 near 10.7 dB. We cut the base dampers to 24.6 fF (base impedance 5.9 - j73 ohm) and moved the
 common-mode damping to the collectors, where the coil tunes out a 387 fF damper with no loss of
-its own. The cmloop figure went from -8.5 dB to -11.3 dB, and Sdd11 to -13 dB with a shunt
-capacitor at each input port.
+its own. In the same cmloop bench the typical figure went from -8.5 dB to -11.2 dB, and Sdd11
+reached -13.9 dB with a shunt capacitor at each input port.
 
 Tuned networks centred too low
 ------------------------------
@@ -21,7 +21,8 @@ Tuned networks centred too low
 The first tuning put the gain peak at 22.5 GHz at typical. The slow corners shift every
 capacitor up by 10 percent and lower gm, so slow_hot gave only 10.6 dB at 24.125 GHz. We
 retuned both networks to peak near 24.1 GHz at typical (Lin 675 pH, output coil 2 x 55 pH),
-which put slow_hot at 13.0 dB and kept fast_cold matched.
+which raised slow_hot to 13.0 dB with the 294 ohm load of that time and kept fast_cold
+matched.
 
 Neutralization against lot skew
 -------------------------------
@@ -58,3 +59,15 @@ Simulator traps
   voltage.
 - The circuit temperature is not visible in the control block, so the noise bench reads it from
   a behavioural source, ``V = temper``.
+
+Runs outside CI
+---------------
+
+- ``make powerup`` ramps vdd and the reference from zero over 20 ns. At typical and at
+  slow_cold the circuit reached its operating point with no stall, and 30 ns after the ramp the
+  pair current per side was 7.93 and 7.89 times iref.
+- ``make crossings`` ran sparam, function and cmloop once at fast_hot_low (ff, 1.14 V, 105 C),
+  slow_cold_high (ss, 1.26 V, -40 C) and the four lot-skew corners. Every row held. The lowest
+  figures were K of 1.86 and Sdd12 of -31.1 dB at the skews, and Sdd21 of 15.6 dB and a
+  cmloop figure of -10.8 dB at fast_hot_low. No function transient showed growing oscillation
+  (pair ratio 7.53 to 8.24).

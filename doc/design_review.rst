@@ -36,8 +36,9 @@ now covers it. Figures in the last column come from the schematic runs named in 
        cap wcs / hbt bcs crossing oscillates.
      - serious
      - Cn sits slightly under the effective Cbc, and the resistive load and the common-mode
-       dampers hold K well above 1. With Cn at 1.2 times Cbc the schematic still gives K of 1.2
-       at typical, so the margin is larger than the hand estimate.
+       dampers hold K well above 1. With Cn raised to 1.12 times Cbc the schematic gives K of
+       3.8 at typical and 2.7 at fast_cold, and 2.3 and 1.5 at 1.2 times, so the margin is
+       larger than the hand estimate and no further differential damping was added.
      - stability_k at every corner; the over-neutralized skew corners (S1).
    * - R4
      - The common-mode loop crosses 180 degrees near 20 GHz with gain above 0 dB when a port's
@@ -80,7 +81,8 @@ now covers it. Figures in the last column come from the schematic runs named in 
      - Compression is worst at fast_cold, and slow bias and thermal settling would make each
        power step long.
      - serious
-     - Rf and the base capacitance give a bias time constant near 1 ns, so 10 ns steps settle.
+     - Rf (5.2 kohm) and the base capacitance give an estimated bias time constant near
+       1 ns, so steps of 10 ns, judged over their second half, are long enough.
      - compression at every corner; CPU time recorded in the closing note of each landing.
    * - R9
      - A centre-tapped coil with R = w0 L / 12 per half has a differential Q of 12 (1 + k).
@@ -105,8 +107,9 @@ now covers it. Figures in the last column come from the schematic runs named in 
      - serious
      - Held for the plan. With Cn at 0.94 of Cbc the schematic gave -29.3 dB at the
        under-neutralized skew. Cn moved to 14.4 fF (about 0.97 of Cbc) and the load to 190 ohm
-       (Sdd21 near 15.8 dB at typical), which gives -31.1 dB at both skews and K of 1.86 at the
-       over-neutralized one. The four skew corners are kept in the project's configuration.
+       (Sdd21 15.8 dB at typical). The skews now give -31.1 dB under-neutralized and -31.3 dB
+       over-neutralized, with K of 1.86 at the latter, so K needed no damping beyond the load.
+       The four skew corners are kept in the project's configuration.
      - Rows at the corners skew_under_cold, skew_under_hot, skew_over_cold and skew_over_hot.
    * - S2
      - The assembled core would get no LVS or extraction, only its three leaf cells, so a

@@ -39,7 +39,25 @@ Worst value of each row over the four locked corners and the four lot-skew corne
 `signoff run signoff/remneut.toml` of the landing that carries this table. Every figure is from
 the schematic, with estimated wire loads; nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Sdd21 at 24.125 GHz | at least 10 dB | 12.39 dB | slow_hot |
+| \|Sdd12\|, 24.0 to 24.25 GHz | at most -30 dB | -31.13 dB | skew_under_cold |
+| \|Sdd12\|, 20 mismatch seeds | at most -30 dB | -39.09 dB | typical, seed 18 |
+| Noise figure at 24.125 GHz | at most 5.5 dB | 3.95 dB | slow_hot |
+| Input P1dB at 24.125 GHz | at least -23 dBm | -19.52 dBm | skew_over_cold |
+| Least K, 1 to 60 GHz | above 1 | 1.86 | skew_over_cold |
+| Common-mode return ratio at a 180 degree crossing | below 0 dB | -6.92 dB | fast_cold |
+| Sdd11, 24.0 to 24.25 GHz | at most -8 dB | -9.59 dB | slow_hot |
+| Power with the reference branch | at most 24 mW | 13.04 mW | typical |
+| Transient gain, typical | at least 10 dB | 15.69 dB | typical |
+| Transient gain, every corner | at least 10 dB | 12.14 dB | slow_hot |
+| Model gain error | at most 0.5 dB | not measured | the model is not built yet |
+| Noise figure, stretch | at most 4.5 dB | 3.95 dB | slow_hot |
+| Model IIP3, stretch | at least -10 dBm | not measured | the model is not built yet |
+
+At the four locked corners alone the worst isolation is -40.35 dB (slow_hot) and the least K is
+8.95 (fast_cold). The lot-skew corners set those rows.
 
 ## Use
 
