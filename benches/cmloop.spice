@@ -1,19 +1,12 @@
 remneut common-mode return ratio, nine port terminations
-.include ../spice/remneut_core.spice
-.include ../spice/remneut.spice
-.include reference.spice
+.include amplifier.spice
 
 * The Cn and Cbc feedback sits inside the pair, so no probe splits the loop at a node. The return
 * ratio is taken at the core's ports instead, from its common-mode y-parameters and the
 * common-mode admittance of each network: RR = -y12 y21 / ((y11 + ys)(y22 + yl)).
 * 1 + RR then carries the natural frequencies of the common-mode circuit.
 
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-
 * OPERATING POINT
-Xreference iref vddref 0 bench_reference
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
 Rinp rfinp 0 50
 Rinn rfinn 0 50
 Routp rfoutp 0 50

@@ -1,12 +1,5 @@
 remneut input 1 dB compression from transient power steps at 24.125 GHz
-.include ../spice/remneut_core.spice
-.include ../spice/remneut.spice
-.include reference.spice
-
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference iref vddref 0 bench_reference
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+.include amplifier.spice
 
 * POWER STEPS
 * 1 dB steps of 10 ns from -30 dBm available at 30 ns; emf peak = sqrt(8 * 100 ohm * P)

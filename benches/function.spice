@@ -1,16 +1,8 @@
 remneut transient function: power-up settling, then a -40 dBm tone at 24.125 GHz
-.include ../spice/remneut_core.spice
-.include ../spice/remneut.spice
-.include reference.spice
+.include amplifier.spice
 
 * The run starts from the operating point at the corner's vdd and reference. Ramping from zero
 * stalls ngspice in npn13G2 self-heating at zero current, so the ramp is a separate target.
-
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference irefsrc vddref 0 bench_reference
-Vref irefsrc iref dc 0
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
 
 * SOURCE AND LOAD
 * -40 dBm available from 100 ohm differential: emf_peak = sqrt(8 * 100 * 1e-7)

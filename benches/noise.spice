@@ -1,14 +1,7 @@
 remneut differential noise figure at 24.125 GHz
-.include ../spice/remneut_core.spice
-.include ../spice/remneut.spice
-.include reference.spice
+.include amplifier.spice
 * .noise is wrong under KLU
 .option sparse
-
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference iref vddref 0 bench_reference
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
 
 * SOURCE AND LOAD
 Vemf emf 0 dc 0 ac 1

@@ -1,12 +1,5 @@
 remneut mixed-mode S-parameters from four 50 ohm ports
-.include ../spice/remneut_core.spice
-.include ../spice/remneut.spice
-.include reference.spice
-
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference iref vddref 0 bench_reference
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+.include amplifier.spice
 
 V1 rfinp 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfinn 0 dc 0 ac 1 portnum 2 z0 50

@@ -69,5 +69,8 @@ Runs outside CI
 - ``make crossings`` ran sparam, function and cmloop once at fast_hot_low (ff, 1.14 V, 105 C),
   slow_cold_high (ss, 1.26 V, -40 C) and the four lot-skew corners. Every row held. The lowest
   figures were K of 1.86 and Sdd12 of -31.1 dB at the skews, and Sdd21 of 15.6 dB and a
-  cmloop figure of -10.8 dB at fast_hot_low. No function transient showed growing oscillation
-  (pair ratio 7.53 to 8.24).
+  cmloop figure of -10.8 dB at fast_hot_low. The pair ratio stayed within 7.53 to 8.24.
+  Before the tone, the differential output of every function run stayed below 4 pV, and the
+  tone gain agreed with Sdd21 within 0.25 dB. A transient that starts at an exact operating
+  point needs a disturbance to show an oscillation, and the differential output cannot show a
+  common-mode one, so this evidence is weaker than K and the cmloop figure.

@@ -43,5 +43,5 @@ if {[llength $problems]} {
     puts "all.tcl: FAILED: [join $problems {, }]"
     exit 1
 }
-puts "all.tcl: $total tests, $passed passed, $skipped skipped, 0 failed"
+puts "tests: $passed passed, $failed failed, $skipped skipped"
 exit 0
