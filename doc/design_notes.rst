@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while bringing up the first circuit, each with its cause and the fix. Figures are
-from schematic runs at the typical corner unless a corner is named.
+from schematic runs of the benches (``signoff sim`` at one corner, or the whole
+``signoff run``), at the typical corner unless a corner is named.
 
 Input match with a large base damper
 ------------------------------------

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases by hand on the kit's npn13G2 card, its corner and mismatch libraries and the
 sign-off tool's documentation, and reported only faults that they could show. A second reading
 of the plan added two cases (S1 and S2). The table keeps each finding, what we changed and what
-now covers it. Figures in the last column come from the schematic runs named in the README.
+now covers it. Every figure is from the schematic: the rows from the ``signoff run`` whose
+table stands in the README, and the Cn sweeps from ``signoff sim`` runs at single corners.
 
 .. list-table::
    :header-rows: 1
