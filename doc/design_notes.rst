@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Failures met while bringing up the first circuit, each with its cause and the fix. Figures are
-from schematic runs of the benches (``signoff sim`` at one corner, or the whole
-``signoff run``), at the typical corner unless a corner is named.
+Failures met while bringing up the first circuit, each with its cause and the fix. Every figure
+is from the schematic, at the typical corner unless a corner is named. Figures from before the
+cells existed come from scratch ngspice decks of the same circuit, with the kit's models and the
+sizes of that time. Later ones come from the project's benches, run with ``signoff sim``.
 
 Input match with a large base damper
 ------------------------------------
@@ -37,9 +38,10 @@ under-neutralized skew and -31.3 dB at the over-neutralized one, with K of 1.86 
 Return ratio through a port of the pair
 ---------------------------------------
 
-A double-injection probe at the pair's collector ports returned RR = 0 at every frequency. The
-Cn and Cbc paths both close inside the pair, so with the probe at its port the loop never passes
-through it. The cmloop bench now takes RR from the core's common-mode y-parameters and the
+A double-injection probe between the core's collector ports and the output network, driven in
+common mode, returned an |RR| of at most 1.2e-10 from 1 to 60 GHz at typical (a scratch deck
+run once with ``signoff sim``, not kept). The Cn and Cbc paths both close inside the pair, so
+with the probe at its port the loop never passes through it. The cmloop bench now takes RR from the core's common-mode y-parameters and the
 admittances of the two networks.
 
 Bench reference headroom
