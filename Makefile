@@ -49,7 +49,8 @@ powerup: netlist
 	signoff sim $(CONFIG) powerup --corner slow_cold 2>&1 | tee build/records/powerup_slow_cold.txt
 
 # CROSSINGS, OUTSIDE CI
-CROSSINGS := fast_hot_low slow_cold_high skew_under_cold skew_under_hot skew_over_cold skew_over_hot
+# The lot-skew corners are corners of remneut.toml, so CI already runs them.
+CROSSINGS := fast_hot_low slow_cold_high
 crossings: netlist
 	@mkdir -p build/records
 	@for corner in $(CROSSINGS); do \

@@ -20,8 +20,9 @@ reached -13.9 dB with a shunt capacitor at each input port.
 Tuned networks centred too low
 ------------------------------
 
-The first tuning put the gain peak at 22.5 GHz at typical. The slow corners shift every
-capacitor up by 10 percent and lower gm, so slow_hot gave only 10.6 dB at 24.125 GHz. We
+The first tuning put the gain peak at 22.5 GHz at typical. The slow corners raise the MIM
+capacitance by 10 percent and the HBT's effective Cbc by about 9 percent, and lower gm, so
+slow_hot gave only 10.6 dB at 24.125 GHz. We
 retuned both networks to peak near 24.1 GHz at typical (Lin 675 pH, output coil 2 x 55 pH),
 which raised slow_hot to 13.0 dB with the 294 ohm load of that time and kept fast_cold
 matched.
@@ -41,8 +42,8 @@ Return ratio through a port of the pair
 A double-injection probe between the core's collector ports and the output network, driven in
 common mode, returned an |RR| of at most 1.2e-10 from 1 to 60 GHz at typical (a scratch deck
 run once with ``signoff sim``, not kept). The Cn and Cbc paths both close inside the pair, so
-with the probe at its port the loop never passes through it. The cmloop bench now takes RR from the core's common-mode y-parameters and the
-admittances of the two networks.
+with the probe at its port the loop never passes through it. The cmloop bench now takes RR from
+the core's common-mode y-parameters and the admittances of the two networks.
 
 Bench reference headroom
 ------------------------
@@ -70,7 +71,8 @@ Runs outside CI
   slow_cold the circuit reached its operating point with no stall, and 30 ns after the ramp the
   pair current per side was 7.93 and 7.89 times iref.
 - ``make crossings`` ran sparam, function and cmloop once at fast_hot_low (ff, 1.14 V, 105 C),
-  slow_cold_high (ss, 1.26 V, -40 C) and the four lot-skew corners. Every row held. The lowest
+  slow_cold_high (ss, 1.26 V, -40 C) and the four lot-skew corners. Every row held. The
+  lot-skew corners have since left the target, because remneut.toml runs them in CI. The lowest
   figures were K of 1.86 and Sdd12 of -31.1 dB at the skews, and Sdd21 of 15.6 dB and a
   cmloop figure of -10.8 dB at fast_hot_low. The pair ratio stayed within 7.53 to 8.24.
   Before the tone, the differential output of every function run stayed below 4 pV, and the
