@@ -467,9 +467,10 @@ cell remneut_match_out {
             Cdp, Cdn collector common-mode damper: 16 x 16 um (387 fF) each, tuned out
             differentially by the coil
         }
-        Rl  {w 2e-6 l 1.2e-6}       400 -150 34 {
-            Rl load 2 x 1.2 um, 190 ohm across the collectors: holds Sdd21 near 16 dB rather
-            than the 25 dB of the bare network, for isolation margin at the lot skews
+        Rl  {w 2e-6 l 0.6e-6}       400 -150 34 {
+            Rl load 2 x 0.6 um, 113 ohm across the collectors: holds Sdd21 near 15.4 dB at
+            0.94 mA a unit rather than the 25 dB of the bare network, for isolation margin
+            at the lot skews
         }
         Rd  {w 4e-6 l 0.4e-6}       180  340 36 {
             Rd 4 x 0.4 um, 43 ohm: the cmloop figure moves by 0.3 dB only between 43 and

@@ -15,11 +15,12 @@ T {Cdp, Cdn collector common-mode
 damper: 16 x 16 um (387 fF) each,
 tuned out differentially by the
 coil} 100 -150 0 0 0.3 0.3 {}
-T {Rl load 2 x 1.2 um, 190 ohm across
+T {Rl load 2 x 0.6 um, 113 ohm across
 the collectors: holds Sdd21 near
-16 dB rather than the 25 dB of the
-bare network, for isolation margin
-at the lot skews} 400 -150 0 0 0.3 0.3 {}
+15.4 dB at 0.94 mA a unit rather
+than the 25 dB of the bare
+network, for isolation margin at
+the lot skews} 400 -150 0 0 0.3 0.3 {}
 T {Rd 4 x 0.4 um, 43 ohm: the cmloop
 figure moves by 0.3 dB only between
 43 and 80 ohm} 180 340 0 0 0.3 0.3 {}
@@ -66,7 +67,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 440 150 0 0 {name=Rl
 w=2e-6
-l=1.2e-6
+l=0.6e-6
 model=rppd
 body=vss
 spiceprefix=X
