@@ -18,6 +18,11 @@ Xcore base base coll coll iref2 0 remneut_core
 Vbase base 0 dc 0.85 ac 0
 Vcoll coll 0 dc 1.2 ac 0
 
+* PORT WIRE ESTIMATES
+* Both sides of the top level's port wires, on the shared common-mode nodes.
+Cwire_base base 0 4f
+Cwire_coll coll 0 4f
+
 * INPUT NETWORK: 25 OHM, OPEN, SHORT
 Xin25 port25 port25 drive25 drive25 0 remneut_match_in
 Rin25 port25 0 25

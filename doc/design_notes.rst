@@ -79,3 +79,46 @@ Runs outside CI
   tone gain agreed with Sdd21 within 0.25 dB. A transient that starts at an exact operating
   point needs a disturbance to show an oscillation, and the differential output cannot show a
   common-mode one, so this evidence is weaker than K and the cmloop figure.
+
+Isolation with mismatch at the cold lot skews
+---------------------------------------------
+
+With 0.625 mA a unit and the 190 ohm load, 20 fixed-seed mismatch samples of ``sparam`` at the
+cold skews gave a worst Sdd12 of -29.84 dB at skew_under_cold and -29.58 dB at skew_over_cold,
+against -31.1 dB and -31.3 dB without mismatch. The neutralization error there is about
+17 percent before mismatch, so the draws of the HBT areas push a few seeds over -30 dB. At a
+fixed gain, Sdd12 follows omega e Cbc / gm, so we raised the current per unit rather than the
+number of units. Each attempt below is the worst of the same 20 seeds at both cold skews, from
+``signoff sim signoff/remneut.toml sparam --samples 20`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - skew_under_cold
+     - skew_over_cold
+     - Sdd21, typical
+   * - 0.625 mA a unit, 190 ohm load (before)
+     - -29.84 dB
+     - -29.58 dB
+     - 15.82 dB
+   * - 1. 0.94 mA a unit, 190 ohm load
+     - -30.19 dB
+     - -29.97 dB
+     - 16.89 dB
+   * - 2. 0.94 mA a unit, load 2 x 1.0 um
+     - -30.51 dB
+     - -30.36 dB
+     - 16.53 dB
+   * - 3. 0.94 mA a unit, 113 ohm load (2 x 0.6 um)
+     - -31.50 dB
+     - -31.57 dB
+     - 15.40 dB
+
+The third attempt closes both rows with about 1.5 dB of margin on the schematic. The current
+alone bought 0.35 to 0.4 dB, and bringing the gain back down with the load bought the rest,
+which is the gm term of the expression. The bench reference was widened to 480 um in
+proportion, so it still has the same current density at its 0.19 V of headroom at slow_cold.
+The cost is power (19.2 mW at typical, against 24 mW allowed), 0.7 dB less gain at slow_hot
+(11.74 dB) and a tighter input match at slow_hot (-8.28 dB), because the base impedance moves
+with the current.
