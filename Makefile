@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
 CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -8,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression
 
-.PHONY: all schematics netlist typical test check powerup crossings clean
+.PHONY: all schematics netlist typical test rules check powerup crossings clean
 
 all: typical
 
@@ -33,6 +34,12 @@ typical: netlist
 # UNIT TESTS
 test:
 	tclsh tests/all.tcl
+	$(PYTHON_EXE) tests/test_rules.py
+
+# OWN RULE CHECKS ON THE CORE
+CORE_GDS := build/gds/remneut_core.gds
+rules:
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
 
 # SIGN-OFF
 check: test netlist

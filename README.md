@@ -63,6 +63,7 @@ At the four locked corners alone the worst isolation is -40.35 dB (slow_hot) and
 
     make          # netlists, then the main benches at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
+    make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
 
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
@@ -75,6 +76,7 @@ current.
   signoff/pending.
 - ngspice 45 with the kit's OSDI models, xschem 3.4, and the IHP SG13G2 kit under PDK_ROOT
   (/opt/pdk).
+- The KLayout Python module (klayout.db) under PYTHON_EXE, for layout/rules.py and its tests.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
 
