@@ -1,17 +1,14 @@
-#!/usr/bin/env python3
-# Own checks of two SG13G2 layout rules on the flattened top cell.
-#
-# LU.b comes from the SG13G2 Layout Rules, section 7.2.2 (Additional Rules for Substrate and
-# NWell Ties), with the derived layers of section 4.2 (Special Layer Configuration). M1.e and
-# M1.f come from section 5.16 (Metal1), Mn.e and Mn.f from section 5.17 (Metal(n)), and TM2.bR
-# from section 5.25 (TopMetal2).
-
 import argparse
 import math
 import os
 import sys
 
-import klayout.db as db
+# Without the KLayout module the run must end as one that cannot run, never as a violation.
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"rules: cannot run: {error}, use the Python of PYTHON_EXE", file=sys.stderr)
+    sys.exit(2)
 
 # GDS LAYERS
 ACTIV = (1, 0)
@@ -32,10 +29,14 @@ METALS = [
 ]
 
 # RULE VALUES (um)
+# LU.b from the SG13G2 Layout Rules, Rev. 0.4, section 7.2.2 (Additional Rules for Substrate and
+# NWell Ties), with N+Activ, PWell and substrate tie as derived in section 4.2 (Special Layer
+# Configuration)
 LU_B_DISTANCE = 20.0
 
-# name, layer, wider than, run over, space
-SPACING_CASES = [
+# Wide-metal spacing rules from the SG13G2 Layout Rules, Rev. 0.4: M1.e and M1.f in section
+# 5.16 (Metal1), Mn.e and Mn.f in section 5.17 (Metal(n)), TM2.bR in section 5.25 (TopMetal2)
+SPACING_CASES = [  # name, layer, wider than, run over, space
     ("M1.e", "Metal1", 0.3, 1.0, 0.22),
     ("M1.f", "Metal1", 10.0, 10.0, 0.6),
     ("M2.e", "Metal2", 0.39, 1.0, 0.24),
@@ -140,7 +141,8 @@ def check_latchup(layout, cell):
     pwell_block = region(layout, cell, PWELL_BLOCK)
     digisub = region(layout, cell, DIGISUB)
 
-    # The kit cuts PWell along a 1 nm rim inside every DigiSub edge.
+    # The kit's deck leaves PWell:drawing out of PWell, and so do we. It also cuts PWell along a
+    # 1 nm rim inside every DigiSub edge.
     digisub_rim = digisub - digisub.sized(-1)
     pwell = db.Region(cell.bbox()) - pwell_block - nwell - digisub_rim
 
@@ -160,8 +162,8 @@ def check_latchup(layout, cell):
         result["summary"] = f"{counted(nplus.count())}, N+ area outside a well and no substrate tie in the layout"
         return result
 
-    # The kit's deck flags only N+ shapes that miss the grown tie altogether. We flag every
-    # portion beyond the limit, as the rule is written, so our count can be the larger one.
+    # The kit's deck flags an N+ shape only where all of it lies beyond the limit. We flag every
+    # portion beyond it, as the rule is written, so a shape reaching past 20 um fails here alone.
     limit = to_dbu(layout, LU_B_DISTANCE)
     beyond = nplus - grown(ties, limit)
     result["violations"] = beyond.count()
