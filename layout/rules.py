@@ -52,7 +52,7 @@ SPACING_CASES = [  # name, layer, wider than, run over, space
 
 CIRCLE_SIDES = 128
 DISTANCE_RESOLUTION = 0.005
-SEARCH_FACTOR = 2.0
+SEARCH_FACTOR = 4.0
 SHOWN_LOCATIONS = 5
 
 
@@ -206,22 +206,28 @@ def check_spacing_case(layout, metal, name, width, run, space, exclude):
         return line
 
     # Run is the projection of one facing edge onto the other, and it must exceed the value.
+    # Shielding is off because a wide line's own edges on the metal layer shield it, which
+    # hides every gap between two wide lines (the kit's deck misses those). Each such gap then
+    # comes out once from either side, so gaps are told apart by their box.
     search = to_dbu(layout, space * SEARCH_FACTOR)
     pairs = metal.separation_check(wide, search, False, db.Region.Euclidian, None,
-                                   to_dbu(layout, run) + 1, None)
-    distances = sorted((pair.distance(), index) for index, pair in enumerate(pairs.each()))
-    if not distances:
+                                   to_dbu(layout, run) + 1, None, False)
+    gaps = {}
+    for pair in pairs.each():
+        box = pair.bbox()
+        gaps[box] = min(gaps.get(box, pair.distance()), pair.distance())
+    if not gaps:
         line["summary"] = (f"{header} no neighbour of a wide line within "
                            f"{space * SEARCH_FACTOR:g} um")
         return line
 
     required = to_dbu(layout, space)
-    boxes = [pair.bbox() for pair in pairs.each()]
-    failing = [(distance, index) for distance, index in distances if distance < required]
-    smallest = distances[0][0] * layout.dbu
+    ordered = sorted(gaps.items(), key=lambda item: (item[1], item[0].left, item[0].bottom))
+    failing = [(box, distance) for box, distance in ordered if distance < required]
+    smallest = ordered[0][1] * layout.dbu
     line["violations"] = len(failing)
-    line["locations"] = [f"{point_text(layout, boxes[index])} space {distance * layout.dbu:.3f} um"
-                         for distance, index in failing]
+    line["locations"] = [f"{point_text(layout, box)} space {distance * layout.dbu:.3f} um"
+                         for box, distance in failing]
     line["smallest"] = smallest
     line["summary"] = (f"{header} {counted(len(failing))}, smallest space {smallest:.3f} um")
     return line
@@ -252,7 +258,7 @@ def check_spacing(layout, cell):
     elif all(metals[name].is_empty() for name, _ in METALS):
         figure = "no metal on Metal1 to Metal5 or TopMetal2, rule does not apply"
     else:
-        figure = "no wide line has a neighbour within twice its space"
+        figure = f"no wide line has a neighbour within {SEARCH_FACTOR:g} times its space"
     summary = {"rule": "wide-metal spacing", "violations": violations,
                "summary": f"{counted(violations)}, {figure}"}
     return summary, lines

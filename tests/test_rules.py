@@ -57,7 +57,7 @@ def nplus_reaching(far):
 
 
 def line_pair(layer, wide, narrow, space, run, shift=0.0):
-    # A wide line and a 0.2 um line above it, overlapping by the run
+    # A wide line and a second line above it, overlapping by the run
     return [(layer, (0.0, 0.0, run, wide)),
             (layer, (shift, wide + space, shift + run, wide + space + narrow))]
 
@@ -158,6 +158,10 @@ class WideSpacing(unittest.TestCase):
         self.assertIn("M1.e at (2.500, 0.605) space 0.210 um", output)
         self.assertRegex(output, r"wide-metal spacing: 1 violation, smallest space 0\.210 um "
                                  r"against 0\.220 um \(M1\.e\)")
+
+    def test_both_lines_wide(self):
+        self.check("m1_both_pass.gds", line_pair(METAL1, 0.5, 0.5, 0.23, 5.0), "M1.e", 0, 0, 0.23)
+        self.check("m1_both_fail.gds", line_pair(METAL1, 0.5, 0.5, 0.21, 5.0), "M1.e", 1, 1, 0.21)
 
     def test_metal3_wide(self):
         self.check("m3_pass.gds", line_pair(METAL3, 0.5, 0.2, 0.25, 5.0), "M3.e", 0, 0, 0.25)
