@@ -232,6 +232,18 @@ class BadInput(unittest.TestCase):
         status, output = run_rules(draw("blank.gds", []))
         self.assertEqual(status, 2, output)
 
+    def test_several_top_cells(self):
+        layout = db.Layout()
+        for name in ("first", "second"):
+            cell = layout.create_cell(name)
+            cell.shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))
+        path = os.path.join(folder, "two_tops.gds")
+        layout.write(path)
+        status, output = run_rules(path)
+        self.assertEqual(status, 2, output)
+        status, output = run_rules(path, "--cell", "second")
+        self.assertEqual(status, 0, output)
+
     def test_wrong_cell(self):
         path = draw("named.gds", tie() + [nplus_reaching(5.0)], cell="remneut_core")
         status, output = run_rules(path, "--cell", "nocell")
