@@ -8,7 +8,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression
 
-.PHONY: all schematics netlist typical test check powerup crossings clean
+.PHONY: all schematics netlist gds figures typical test check powerup crossings clean
 
 all: typical
 
@@ -20,6 +20,21 @@ netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(CELLS:%=cells/%.sch) cells/coil.sym cells/coil_ct.sym cells/netlist.sh
 	bash cells/netlist.sh build/netlist
+
+# LAYOUT OF THE CORE
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/remneut_core.gds
+
+build/gds/remneut_core.gds: layout/remneut_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd output=$@
+
+figures: doc/figures/remneut_core.png
+
+doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd input=build/gds/remneut_core.gds -rd output=$@
 
 # TYPICAL CORNER
 typical: netlist
