@@ -1,8 +1,11 @@
 import pya
 
 # NEUTRALIZATION CAPACITORS
-CN_SIDE = {"Cn1": 3.05, "Cn2": 3.05}  # um, square cap_cmim
-CN_BASE = {"Cn1": "bn", "Cn2": "bp"}  # bottom plate; the top plate is the cap's own collector
+CN_SIDE = 3.05                 # um, square cap_cmim
+NEUTRALIZATION = (             # name, side of the axis, MIM side, base on the bottom plate
+    ("Cn1", -1, CN_SIDE, "bn"),
+    ("Cn2", 1, CN_SIDE, "bp"),
+)
 
 # DEVICE SIZES
 UNIT = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
@@ -11,30 +14,30 @@ RD = {"w": "2u", "l": "0.8u", "b": 0}
 CDEC_SIDE = 36.0
 CDAMP_SIDE = 4.0
 
-# Current density from the SG13G2 Process Specification, section 2.15 (11 years at 105 C):
-# Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4 0.4 mA each.
-# At 1.5 times today's bias a unit carries 0.94 mA, a collector 7.5 mA and vss 15 mA.
-UNIT_MA = 0.94
+# CURRENT DENSITY
+# Straps are sized for 1.5 times today's bias (0.94 mA a unit), with the limits of the SG13G2
+# Process Specification Rev. 1.2, section 2.15 (11 years at 105 C): Metal1 1 mA/um, Metal2 to
+# Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via from Via1 to Via4, 1.4 mA a TopVia1.
 COLLECTOR_MA = 7.5
 VSS_MA = 15.0
-M2_MA_PER_UM = 2.0
+METAL_MA_PER_UM = 2.0
 
 # FLOORPLAN
 PITCH = 6.3                    # units abut, sharing their substrate rings
-ROW_Y = (0.0, 16.8)
+ROW_Y = (0.0, 17.4)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
 COLLECTOR_X = 6.3              # collector verticals at -x (cp) and +x (cn)
 BASE_X = 21.5                  # base verticals at -x (bp) and +x (bn)
 CN_X = 14.0
-CN_Y = 33.0
-CROSS_Y = {"Cn1": 27.0, "Cn2": 29.0}
+CN_Y = 35.5
+CROSS_Y = {"Cn1": 29.5, "Cn2": 32.5}
 VSS_X = 42.0
 BOTTOM = -70.0
-COLLECTOR_W = COLLECTOR_MA / 2 / M2_MA_PER_UM + 0.25  # a row line carries half a side
-VERTICAL_W = COLLECTOR_MA / M2_MA_PER_UM + 0.05
-STRAP_W = 4.8                  # per row, about 3.8 mA to each side
-BAR_W = VSS_MA / M2_MA_PER_UM / 2 + 0.25
+COLLECTOR_W = COLLECTOR_MA / 2 / METAL_MA_PER_UM + 0.25  # a row line carries half a side
+VERTICAL_W = COLLECTOR_MA / METAL_MA_PER_UM + 0.05
+STRAP_W = 4.8                  # a row sends 3.75 mA to each side
+BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
 
 # LAYERS
 LAYERS = {
@@ -121,7 +124,7 @@ columns = len(ROWS[0]) + 2
 row_x = [(k - (columns - 1) / 2) * PITCH for k in range(columns)]
 
 # Line heights above (collectors) and below (bases) a row centre, near line first.
-collector_lines = [(4.0, 4.0 + COLLECTOR_W), (4.5 + COLLECTOR_W, 4.5 + 2 * COLLECTOR_W)]
+collector_lines = [(4.0, 4.0 + COLLECTOR_W), (5.0 + COLLECTOR_W, 5.0 + 2 * COLLECTOR_W)]
 base_lines = [(-4.4, -3.8), (-5.5, -4.9)]
 line_order = ({"c": ("p", "n"), "b": ("p", "n")}, {"c": ("n", "p"), "b": ("n", "p")})
 line_y = {}
@@ -166,9 +169,12 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         box("M2", -span + 0.3, y + y1, span - 0.3, y + y2)
         line_y["b" + side, row] = (y + y1, y + y2)
 
-# shield between the collector lines of the lower row and the base lines of the upper row
+# Shields on vss keep the collector lines from coupling to one base more than the other:
+# between the rows on Metal2, and between the upper row and the cross wires on Metal3.
 shield = (ROW_Y[0] + collector_lines[1][1] + 1.0, ROW_Y[1] + base_lines[1][0] - 1.0)
 box("M2", -VSS_X - BAR_W / 2, shield[0], VSS_X + BAR_W / 2, shield[1])
+top_shield = (ROW_Y[1] + collector_lines[1][1] + 1.0, ROW_Y[1] + collector_lines[1][1] + 1.6)
+box("M3", -VSS_X - BAR_W / 2, top_shield[0], VSS_X + BAR_W / 2, top_shield[1])
 
 # COLLECTORS
 collector_top = CN_Y + 3.8
@@ -185,14 +191,13 @@ for side, sign in (("p", -1), ("n", 1)):
 
 # NEUTRALIZATION
 base_top = {"p": 0.0, "n": 0.0}
-for name, sign in (("Cn1", -1), ("Cn2", 1)):
-    side = CN_SIDE[name]
+for name, sign, side, base_net in NEUTRALIZATION:
     x0 = sign * CN_X - side / 2
     plate = cap(side, x0, CN_Y)
     box("TM1", plate.left, plate.bottom, sign * COLLECTOR_X, plate.top)
 
     # bottom plate tab and the cross wire from the base vertical
-    base = CN_BASE[name][1]
+    base = base_net[1]
     base_x = (-1 if base == "p" else 1) * BASE_X
     y = CROSS_Y[name]
     box("M5", sign * CN_X - 0.9, CN_Y - 0.6, sign * CN_X + 0.9, CN_Y - 2.2)
@@ -216,9 +221,9 @@ for side, sign in (("p", -1), ("n", 1)):
 vss_low = -52.0
 for sign in (-1, 1):
     x = sign * VSS_X
-    box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, ROW_Y[1] + STRAP_W / 2)
+    box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, top_shield[1])
     stack("M2", "M3", x - BAR_W / 2, shield[0], x + BAR_W / 2, shield[1])
-label("M3", "vss", -VSS_X, vss_low + 1.0)
+    label("M3", "vss", x, vss_low + 1.0)
 
 # REPLICA
 qr_x = row_x[-1] + PITCH
