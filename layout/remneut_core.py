@@ -28,7 +28,7 @@ ROW_Y = (0.0, 17.4)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
 COLLECTOR_X = 6.3              # collector verticals at -x (cp) and +x (cn)
-BASE_X = 21.5                  # base verticals at -x (bp) and +x (bn)
+BASE_X = 25.2                  # base verticals at -x (bp) and +x (bn), on the rings of the dummies
 CN_X = 14.0
 CN_Y = 35.5
 CROSS_Y = {"Cn1": 29.5, "Cn2": 32.5}
@@ -166,15 +166,15 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         line_y["c" + side, row] = (y + y1, y + y2)
     for index, side in enumerate(line_order[row]["b"]):
         y1, y2 = base_lines[index]
-        box("M2", -span + 0.3, y + y1, span - 0.3, y + y2)
+        box("M2", -BASE_X - 0.5, y + y1, BASE_X + 0.5, y + y2)
         line_y["b" + side, row] = (y + y1, y + y2)
 
-# Shields on vss keep the collector lines from coupling to one base more than the other:
-# between the rows on Metal2, and between the upper row and the cross wires on Metal3.
+# Shields on vss keep the collector lines and jogs from coupling to one base more than the
+# other: between the rows on Metal1 to Metal3, and under the cross wires on Metal2 and Metal3.
 shield = (ROW_Y[0] + collector_lines[1][1] + 1.0, ROW_Y[1] + base_lines[1][0] - 1.0)
-box("M2", -VSS_X - BAR_W / 2, shield[0], VSS_X + BAR_W / 2, shield[1])
+stack("M1", "M3", -VSS_X - BAR_W / 2, shield[0], VSS_X + BAR_W / 2, shield[1])
 top_shield = (ROW_Y[1] + collector_lines[1][1] + 1.0, ROW_Y[1] + collector_lines[1][1] + 1.6)
-box("M3", -VSS_X - BAR_W / 2, top_shield[0], VSS_X + BAR_W / 2, top_shield[1])
+stack("M2", "M3", -VSS_X - BAR_W / 2, top_shield[0], VSS_X + BAR_W / 2, top_shield[1])
 
 # COLLECTORS
 collector_top = CN_Y + 3.8
@@ -222,7 +222,6 @@ vss_low = -52.0
 for sign in (-1, 1):
     x = sign * VSS_X
     box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, top_shield[1])
-    stack("M2", "M3", x - BAR_W / 2, shield[0], x + BAR_W / 2, shield[1])
     label("M3", "vss", x, vss_low + 1.0)
 
 # REPLICA
