@@ -31,12 +31,11 @@ COLLECTOR_X = 6.3              # collector verticals at -x (cp) and +x (cn)
 BASE_X = 25.2                  # base verticals at -x (bp) and +x (bn), on the rings of the dummies
 CN_X = 14.0
 CN_Y = 35.5
-CROSS_Y = {"Cn1": 29.5, "Cn2": 32.5}
+CROSS_Y = {"Cn1": 32.5, "Cn2": 29.5}
 VSS_X = 42.0
-BOTTOM = -70.0
+BOTTOM = -72.0
 COLLECTOR_W = COLLECTOR_MA / 2 / METAL_MA_PER_UM + 0.25  # a row line carries half a side
 VERTICAL_W = COLLECTOR_MA / METAL_MA_PER_UM + 0.05
-STRAP_W = 4.8                  # a row sends 3.75 mA to each side
 BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
 
 # LAYERS
@@ -156,7 +155,10 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         box("M2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     # emitter strap
-    box("M3", -VSS_X - BAR_W / 2, y - STRAP_W / 2, VSS_X + BAR_W / 2, y + STRAP_W / 2)
+    # The strap also covers the jogs up to the near lines, which shields them from the
+    # collector verticals above; it is far wider than the 3.75 mA it sends to each side needs.
+    strap = (y + base_lines[0][1] + 0.25, y + collector_lines[0][0] - 0.25)
+    box("M3", -VSS_X - BAR_W / 2, strap[0], VSS_X + BAR_W / 2, strap[1])
 
     # row lines
     span = row_x[-2] + 0.6
@@ -170,11 +172,16 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         line_y["b" + side, row] = (y + y1, y + y2)
 
 # Shields on vss keep the collector lines and jogs from coupling to one base more than the
-# other: between the rows on Metal1 to Metal3, and under the cross wires on Metal2 and Metal3.
+# other: between the rows and below them on Metal1 to Metal3, and around the cross wires.
 shield = (ROW_Y[0] + collector_lines[1][1] + 1.0, ROW_Y[1] + base_lines[1][0] - 1.0)
 stack("M1", "M3", -VSS_X - BAR_W / 2, shield[0], VSS_X + BAR_W / 2, shield[1])
+bottom_shield = (ROW_Y[0] + base_lines[1][0] - 1.55, ROW_Y[0] + base_lines[1][0] - 1.0)
+stack("M1", "M3", -VSS_X - BAR_W / 2, bottom_shield[0], VSS_X + BAR_W / 2, bottom_shield[1])
 top_shield = (ROW_Y[1] + collector_lines[1][1] + 1.0, ROW_Y[1] + collector_lines[1][1] + 1.6)
 stack("M2", "M3", -VSS_X - BAR_W / 2, top_shield[0], VSS_X + BAR_W / 2, top_shield[1])
+gap = min(CROSS_Y.values()) - 0.5 - top_shield[1]
+cap_shield = (max(CROSS_Y.values()) + 0.5 + gap, max(CROSS_Y.values()) + 1.1 + gap)
+box("M3", -VSS_X - BAR_W / 2, cap_shield[0], VSS_X + BAR_W / 2, cap_shield[1])
 
 # COLLECTORS
 collector_top = CN_Y + 3.8
@@ -221,7 +228,7 @@ for side, sign in (("p", -1), ("n", 1)):
 vss_low = -52.0
 for sign in (-1, 1):
     x = sign * VSS_X
-    box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, top_shield[1])
+    box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, cap_shield[1])
     label("M3", "vss", x, vss_low + 1.0)
 
 # REPLICA
@@ -277,13 +284,15 @@ box("M4", qbase_x - 0.5, res_top - 0.3, qbase_x + 0.5, -3.9)
 stack("M2", "M4", qbase_x - 0.5, res_top - 0.3, qbase_x + 0.5, res_top + 0.3)
 stack("M2", "M4", qbase_x - 0.5, -5.5, qbase_x + 0.5, -3.9)
 
-# Rf to the bases
+# Rf to the bases, below the resistors so that both lines see only the substrate
+feed_y = res_bottom - 2.0
 for name, side, sign in (("Rfp", "p", -1), ("Rfn", "n", 1)):
     x = pin[name]
     box("M1", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
     stack("M1", "M2", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
-    box("M2", x, res_bottom - 0.3, sign * BASE_X, res_bottom + 0.3)
-    stack("M2", "M4", sign * BASE_X - 0.5, res_bottom - 0.3, sign * BASE_X + 0.5, res_bottom + 0.3)
+    box("M2", x - 0.3, feed_y - 0.3, x + 0.3, res_bottom)
+    box("M2", x, feed_y - 0.3, sign * BASE_X, feed_y + 0.3)
+    stack("M2", "M4", sign * BASE_X - 0.5, feed_y - 0.3, sign * BASE_X + 0.5, feed_y + 0.3)
 
 # DECOUPLING
 cdec_y = -51.6
