@@ -9,8 +9,8 @@ NEUTRALIZATION = (             # name, side of the axis, MIM side, base on the b
 
 # DEVICE SIZES
 UNIT = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
-RF = {"w": "0.5u", "l": "10u", "b": 0}
-RD = {"w": "2u", "l": "0.8u", "b": 0}
+RF = {"w": "0.5u", "l": "10u", "b": "0"}
+RD = {"w": "2u", "l": "0.8u", "b": "0"}
 CDEC_SIDE = 36.0
 CDAMP_SIDE = 4.0
 
@@ -100,9 +100,8 @@ def label(metal, text, x, y):
     top.shapes(layout.layer(*TEXT_LAYER[metal])).insert(pya.DText(text, x, y))
 
 
-def place(cell, x, y, mirror=False):
-    trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
 def pcell(name, parameters):
@@ -155,8 +154,8 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         box("M2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     # emitter strap
-    # The strap also covers the jogs up to the near lines, which shields them from the
-    # collector verticals above; it is far wider than the 3.75 mA it sends to each side needs.
+    # It also covers the jogs up to the near lines to shield them from the collector verticals,
+    # so it is far wider than the 3.75 mA it sends to each side needs.
     strap = (y + base_lines[0][1] + 0.25, y + collector_lines[0][0] - 0.25)
     box("M3", -VSS_X - BAR_W / 2, strap[0], VSS_X + BAR_W / 2, strap[1])
 
@@ -229,7 +228,7 @@ vss_low = -52.0
 for sign in (-1, 1):
     x = sign * VSS_X
     box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, cap_shield[1])
-    label("M3", "vss", x, vss_low + 1.0)
+    label("M3", "vss", x, ROW_Y[0])
 
 # REPLICA
 qr_x = row_x[-1] + PITCH
@@ -286,7 +285,7 @@ stack("M2", "M4", qbase_x - 0.5, -5.5, qbase_x + 0.5, -3.9)
 
 # Rf to the bases, below the resistors so that both lines see only the substrate
 feed_y = res_bottom - 2.0
-for name, side, sign in (("Rfp", "p", -1), ("Rfn", "n", 1)):
+for name, sign in (("Rfp", -1), ("Rfn", 1)):
     x = pin[name]
     box("M1", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
     stack("M1", "M2", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
@@ -306,7 +305,7 @@ for sign in (-1, 1):
 # BASE DAMPERS
 damp_y = -12.7
 damp_line = -10.1
-for name, side, sign in (("Cdp", "p", -1), ("Cdn", "n", 1)):
+for sign in (-1, 1):
     x = sign * 16.0
     plate = cap(CDAMP_SIDE, x - CDAMP_SIDE / 2, damp_y + 0.6)
     box("TM1", x, plate.bottom, sign * BASE_X, plate.top)
