@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression
 
-.PHONY: all schematics netlist typical test rules check powerup crossings clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings clean
 
 all: typical
 
@@ -22,14 +22,29 @@ netlist: $(NETLISTS)
 $(NETLISTS) &: $(CELLS:%=cells/%.sch) cells/coil.sym cells/coil_ct.sym cells/netlist.sh
 	bash cells/netlist.sh build/netlist
 
+# LAYOUT OF THE CORE
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/remneut_core.gds
+
+build/gds/remneut_core.gds: layout/remneut_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd output=$@
+
+figures: doc/figures/remneut_core.png
+
+doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd input=build/gds/remneut_core.gds -rd output=$@
+
 # TYPICAL CORNER
-typical: netlist
+typical: netlist gds
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner typical > build/typical/$$bench.txt 2>&1 || exit 1; \
 	  grep -E '^'$$bench' typical:' build/typical/$$bench.txt || { cat build/typical/$$bench.txt; exit 1; }; \
 	done
-	@echo; echo "Results at typical, schematic:"; cat build/typical/*.txt | grep '^row ' | sort -u
+	@echo; echo "Results at typical, extracted core:"; cat build/typical/*.txt | grep '^row ' | sort -u
 
 # UNIT TESTS
 test:
@@ -38,11 +53,11 @@ test:
 
 # OWN RULE CHECKS ON THE CORE
 CORE_GDS := build/gds/remneut_core.gds
-rules:
+rules: gds
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
 
 # SIGN-OFF
-check: test netlist
+check: test netlist gds rules
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
