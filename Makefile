@@ -8,7 +8,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression
 
-.PHONY: all schematics netlist typical test check powerup crossings clean
+.PHONY: all schematics netlist typical test check powerup crossings loopprobe clean
 
 all: typical
 
@@ -57,6 +57,16 @@ crossings: netlist
 	  for bench in sparam function cmloop; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/records/crossings.txt; \
 	  done; \
+	done
+
+# BIAS LOOP PROBE, OUTSIDE CI
+CORNERS := typical slow_cold slow_hot fast_cold skew_under_cold skew_under_hot skew_over_cold skew_over_hot
+loopprobe: netlist
+	@mkdir -p build/records
+	@rm -f build/records/loopprobe.txt
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loopprobe --corner $$corner --schematic 2>&1 | tee -a build/records/loopprobe.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 
 clean:
