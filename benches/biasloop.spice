@@ -4,6 +4,11 @@ remneut bias loop: a fast step of the reference current, read at v(iref)
 * The run starts from the operating point at the corner's vdd and reference, and the step comes
 * after 32 ns, six self-heating time constants of npn13G2.
 
+* The run stopped with a time step too small on its very last point at some corners and
+* print steps, with the Newton iteration failing in the Rm chain. A 1 Tohm shunt on every node
+* cleared each case that was tried, and its 1 pA is far below any current read here.
+.option rshunt=1e12
+
 * SOURCE AND LOAD
 Rsourcep rfinp 0 50
 Rsourcen rfinn 0 50
@@ -23,8 +28,6 @@ Bstep 0 iref i = 0.04 * i(Vref) * v(edge)
 .control
 * Self-heating settles for about 60 ns after the step at fast_cold, and the post takes the
 * final value from the last 10 ns, so the run goes on for 100 ns past the step.
-* A 10 ps print step under the 20 ps ceiling stopped at typical with a time step too small
-* on the very last point; equal values ran at every corner.
 tran 20p 132n 0 20p
 
 * IDLE, BEFORE THE STEP
