@@ -53,6 +53,44 @@ device at slow_cold, delivered 0.49 mA instead of 0.625 mA. Widened to 320 um at
 delivers 0.578 mA at slow_cold and 0.607 mA at typical; the function bench checks the pair
 current against eight times the measured iref, not the nominal value.
 
+Bias loop phase margin
+----------------------
+
+The biasloop bench steps the current into iref by 4 percent of the delivered reference, with a
+50 ps edge, and reads the overshoot of v(iref) past the value it settles to 100 ns later. The
+loopprobe bench breaks the same loop between Rm8 and the base of QR and combines a voltage and a
+current injection (Middlebrook). Both use the bench's PMOS reference. A step of Iset itself
+reaches the PMOS drain with a 10-90 rise of 1.8 ns, which would hide the ring, so the step is a
+current source beside the PMOS.
+
+The overshoot reads higher than a second-order loop would suggest for the same margin, for two
+reasons. The step enters at the node that carries the dominant pole (Cdec), so the response has a
+zero at the loop's second pole, and the figure includes the slow sag from self-heating after the
+step, 2 to 8 percent of the step. We therefore map phase margin to overshoot with
+measured pairs, not with a formula. Scratch copies of both benches, not kept, were run with the
+loop slowed on purpose:
+
+=======================================  ============  =========
+Change                                   Margin        Overshoot
+=======================================  ============  =========
+none, fast_cold                          49.1 degrees  64.4 %
+Cdec x 0.8, fast_cold                    46.8 degrees  75.5 %
+3 fF at the base of QR, fast_cold        44.9 degrees  82.5 %
+Cdec x 0.6, fast_cold                    44.4 degrees  90.7 %
+25 fF at the base of QR, typical         47.3 degrees  73.2 %
+25 fF at the base of QR, skew_over_hot   45.0 degrees  79.0 %
+=======================================  ============  =========
+
+We take 45 degrees as the least acceptable margin. It reads as 79 to 87 percent overshoot, and
+the bias_loop row holds the overshoot to 75 percent, which is 45.9 to 46.9 degrees on every set
+of pairs. The worst corner on the schematic is fast_cold at 64.4 percent and 49.1 degrees.
+
+With an ideal 0.625 mA source in place of the PMOS, the probe gives a low-frequency loop gain of
+22.6 to 52.6 dB and unity gain at 197 to 605 MHz, in line with the review's probe. Its phase
+margins are 45.6 degrees at fast_cold and 59.8 to 81.2 degrees elsewhere, 2 to 7 degrees below
+the review's figures. We have not found the cause. With the PMOS reference the loop gain at
+fast_cold falls from 52.6 to 39.0 dB and the margin reads 49.1 degrees.
+
 Simulator traps
 ---------------
 
@@ -63,6 +101,9 @@ Simulator traps
   voltage.
 - The circuit temperature is not visible in the control block, so the noise bench reads it from
   a behavioural source, ``V = temper``.
+- The biasloop transient stopped with "timestep too small" on its very last time point at some
+  corners, print steps and stop times, with the Newton iteration failing in the Rm chain.
+  ``.option rshunt=1e12`` in that deck cleared all six failing cases that were tried.
 
 Runs outside CI
 ---------------
@@ -79,3 +120,5 @@ Runs outside CI
   tone gain agreed with Sdd21 within 0.25 dB. A transient that starts at an exact operating
   point needs a disturbance to show an oscillation, and the differential output cannot show a
   common-mode one, so this evidence is weaker than K and the cmloop figure.
+- ``make loopprobe`` runs the loopprobe bench at the eight corners of remneut.toml and records
+  the output in build/records/loopprobe.txt. No row uses that bench.

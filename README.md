@@ -64,6 +64,10 @@ At the four locked corners alone the worst isolation is -40.35 dB (slow_hot) and
     make          # netlists, then the main benches at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
 
+`make loopprobe` runs the double-injection probe of the bias loop at every corner and records
+it in build/records, outside CI. The bias_loop row in remneut.toml judges the step bench that it
+is set against.
+
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
 current.
