@@ -3,7 +3,8 @@ remneut bias loop probe: double injection at the base of QR
 
 * MIRROR WITH THE PROBE BREAK
 * A copy of remneut_mirror with Rm8 ending at rm instead of the base of QR. signoff replaces
-* project cells with its own netlists, so the copy must keep another name.
+* project cells with its own netlists, so the copy must keep another name. tests/loopprobe.test
+* holds this copy and probe_core equal to the schematic and to remneut_core.
 .subckt probe_mirror vbias rm base vss
 XQR vbias base vss vss npn13G2 Nx=1
 XRm1 vbias m1 vss rppd w=0.5e-6 l=10e-6 b=0

@@ -175,6 +175,90 @@ test loopprobe-8 {operating point with the pair off} -body {
     list $status $out [string match "loopprobe: pair current *more than 20% away from 8" $err]
 } -result {1 {} 1}
 
+# COPIES IN THE DECK
+# The probe deck carries its own mirror and core, which must follow the schematic and
+# remneut_core.spice.
+proc subcktLines {path name} {
+    set lines {}
+    set inside 0
+    foreach line [split [readText $path] \n] {
+        set line [string trim $line]
+        if {[regexp "^\\.subckt $name " $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\.ends} $line]} {
+            break
+        } elseif {$inside && $line ne "" && ![string match "\\**" $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc schematicDevices {path} {
+    set devices {}
+    foreach {- symbol attributes} [regexp -all -inline {C \{([^\}]*)\} \S+ \S+ \S+ \S+ \{([^\}]*)\}} [readText $path]] {
+        set fields {}
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $attributes] {
+            dict set fields $key $value
+        }
+        if {[dict exists $fields model]} {
+            dict set devices [dict get $fields name] $fields
+        }
+    }
+    return $devices
+}
+
+proc deckDevices {lines} {
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set fields {}
+        foreach word $words {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set fields $key $value
+            } elseif {[regexp {^(npn13G2|rppd)$} $word]} {
+                dict set fields model $word
+            }
+        }
+        dict set devices [string range [lindex $words 0] 1 end] $fields
+    }
+    return $devices
+}
+
+test loopprobe-9 {the probed mirror has the schematic's devices and sizes} -body {
+    set root [file dirname $testsDir]
+    set drawn [schematicDevices [file join $root cells remneut_mirror.sch]]
+    set copied [deckDevices [subcktLines [file join $benchesDir loopprobe.spice] probe_mirror]]
+    set differences {}
+    foreach name [lsort [dict keys $drawn]] {
+        if {![dict exists $copied $name]} {
+            lappend differences "$name missing"
+            continue
+        }
+        foreach key {model Nx w l b} {
+            if {![dict exists $drawn $name $key]} {
+                continue
+            }
+            set want [dict get $drawn $name $key]
+            set have [expr {[dict exists $copied $name $key] ? [dict get $copied $name $key] : "none"}]
+            if {$want ne $have && !([string is double -strict $want] && [string is double -strict $have]
+                    && $want == $have)} {
+                lappend differences "$name $key $have, schematic $want"
+            }
+        }
+    }
+    list [lsort [dict keys $drawn]] [lsort [dict keys $copied]] $differences
+} -result {{QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {}}
+
+test loopprobe-10 {the probed core matches remneut_core but for its mirror} -body {
+    set root [file dirname $testsDir]
+    set core [subcktLines [file join $root spice remneut_core.spice] remneut_core]
+    set copy [subcktLines [file join $benchesDir loopprobe.spice] probe_core]
+    set coreRest [lsearch -all -inline -not -glob $core "Xmirror *"]
+    set copyRest [lsearch -all -inline -not -glob $copy "Xmirror *"]
+    list [expr {$coreRest eq $copyRest}] [llength $coreRest] [llength $copy]
+} -result {1 8 9}
+
 # CLEANUP
 file delete -force $scratch
 if {[info exists savedSignoffDir]} {
