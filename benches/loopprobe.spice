@@ -22,18 +22,16 @@ XRm8 m7 rm vss rppd w=0.5e-6 l=10e-6 b=0
 Xpair bp bn cp cn vss remneut_pair
 Xfeed iref bp bn vss remneut_feed
 Xmirror iref rm base vss probe_mirror
-Cwire_bp bp vss 3f
-Cwire_bn bn vss 3f
-Cwire_cp cp vss 3f
-Cwire_cn cn vss 3f
-Cwire_cbp cp bp 0.5f
-Cwire_cbn cn bn 0.5f
 .ends probe_core
 
 .subckt probe_top rfinp rfinn rfoutp rfoutn iref vdd rm base vss
 Xmatch_in rfinp rfinn bp bn vss remneut_match_in
 Xcore bp bn cp cn iref rm base vss probe_core
 Xmatch_out cp cn rfoutp rfoutn vdd vss remneut_match_out
+Cwire_bp bp vss 2f
+Cwire_bn bn vss 2f
+Cwire_cp cp vss 2f
+Cwire_cn cn vss 2f
 .ends probe_top
 
 * SUPPLIES AND REFERENCE
