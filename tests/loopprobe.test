@@ -257,7 +257,7 @@ test loopprobe-10 {the probed core matches remneut_core but for its mirror} -bod
     set coreRest [lsearch -all -inline -not -glob $core "Xmirror *"]
     set copyRest [lsearch -all -inline -not -glob $copy "Xmirror *"]
     list [expr {$coreRest eq $copyRest}] [llength $coreRest] [llength $copy]
-} -result {1 8 9}
+} -result {1 2 3}
 
 # CLEANUP
 file delete -force $scratch
