@@ -1,12 +1,18 @@
 remneut bias loop probe: double injection at the base of QR
 .include reference.spice
 
+* The probed copy of the core is no cell of the configuration, so its leaf netlists come in
+* here, from make netlist.
+.include ../build/netlist/remneut_pair.spice
+.include ../build/netlist/remneut_feed.spice
+
 * MIRROR WITH THE PROBE BREAK
 * A copy of remneut_mirror with Rm8 ending at rm instead of the base of QR. signoff replaces
 * project cells with its own netlists, so the copy must keep another name. tests/loopprobe.test
 * holds this copy and probe_core equal to the schematic and to remneut_core.
 .subckt probe_mirror vbias rm base vss
 XQR vbias base vss vss npn13G2 Nx=1
+XCff vbias rm cap_cmim w=5e-6 l=5e-6
 XRm1 vbias m1 vss rppd w=0.5e-6 l=10e-6 b=0
 XRm2 m1 m2 vss rppd w=0.5e-6 l=10e-6 b=0
 XRm3 m2 m3 vss rppd w=0.5e-6 l=10e-6 b=0

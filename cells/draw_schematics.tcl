@@ -369,10 +369,15 @@ cell remneut_mirror {
             Rm1..Rm8: Rm = 8 Rf as eight Rf segments in series, same base-current drop as Rf
             carries for eight units
         }
+        Cff {w 5e-6 l 5e-6}     -620 -60 32 {
+            Cff 5 x 5 um, 41 fF across Rm: bypasses the pole of Rm with the base of QR,
+            which left the mirror loop 94 % overshoot at fast_cold on the extracted core
+        }
     }
 
     devices {
         QR   npn       QR  -300   300  0 0
+        Cff  capacitor Cff -440   60  0 0
         Rm1  resistor  Rm     0   -60  0 0
         Rm2  resistor  Rm     0    40  0 0
         Rm3  resistor  Rm     0   140  0 0
@@ -390,6 +395,10 @@ cell remneut_mirror {
         label Rm$k.M m$k
     }
     label Rm8.M base
+
+    # SPEED-UP CAPACITOR
+    label Cff.c0 vbias
+    label Cff.c1 base
 
     # REFERENCE UNIT
     label QR.B base

@@ -216,7 +216,7 @@ proc deckDevices {lines} {
         foreach word $words {
             if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
                 dict set fields $key $value
-            } elseif {[regexp {^(npn13G2|rppd)$} $word]} {
+            } elseif {[regexp {^(npn13G2|rppd|cap_cmim)$} $word]} {
                 dict set fields model $word
             }
         }
@@ -248,7 +248,7 @@ test loopprobe-9 {the probed mirror has the schematic's devices and sizes} -body
         }
     }
     list [lsort [dict keys $drawn]] [lsort [dict keys $copied]] $differences
-} -result {{QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {}}
+} -result {{Cff QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {Cff QR Rm1 Rm2 Rm3 Rm4 Rm5 Rm6 Rm7 Rm8} {}}
 
 test loopprobe-10 {the probed core matches remneut_core but for its mirror} -body {
     set root [file dirname $testsDir]
