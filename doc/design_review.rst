@@ -116,6 +116,58 @@ table stands in the README, and the Cn sweeps from ``signoff sim`` runs at singl
      - The assembled core would get no LVS or extraction, only its three leaf cells, so a
        missing vbias strap or a short between cells would pass every row.
      - serious
-     - Held for the plan. The core gets its own layout key with DRC, LVS and extraction of the
-       whole core, and the binding rows are simulated on that netlist.
-     - Not built yet; listed in signoff/pending with the layout.
+     - Held for the plan. The core is drawn as one cell, remneut_core, by layout/remneut_core.py.
+       remneut.toml gives it a layout key, so every row simulates its extraction, and
+       remneut_core.toml judges its DRC, LVS and extraction.
+     - DRC, LVS and pex in ``signoff run signoff/remneut_core.toml``; every row of remneut.toml
+       on the extracted core.
+   * - L1
+     - Isolation with 20 mismatch seeds at the cold lot skews was -29.84 dB (skew_under_cold)
+       and -29.58 dB (skew_over_cold), over the limit, because only typical and slow_cold were
+       sampled.
+     - serious
+     - The current per unit rose from 0.625 mA to 0.94 mA and the load fell to 113 ohm, so the
+       gain stays near 15 dB while gm rises. On the schematic the two corners gave -31.50 dB and
+       -31.57 dB (three attempts in doc/design_notes.rst).
+     - isolation_mismatch_skew, 20 seeds at skew_under_cold and skew_over_cold, on the
+       extracted core.
+   * - L2
+     - A replica or Cn fault patched in the schematic alone leaves the drawn GDS, and so the
+       simulated netlist, unchanged.
+     - serious
+     - A circuit fault on a drawn device patches cells/draw_schematics.tcl, the typed-out
+       schematic and layout/remneut_core.py together, and its build rebuilds the netlists and
+       the GDS.
+     - The fault cn_own_base in remneut.toml. The replica fault comes with the model.
+   * - L3
+     - No model figure can catch a circuit fault, because the model's gain follows the same
+       netlist.
+     - serious
+     - The model bench will print the model's own gain, held to 10 dB by a row of the project.
+     - Comes with the model; listed in signoff/pending.
+   * - L4
+     - A step of the reference read at the pair current hides the mirror loop's ring.
+     - serious
+     - The biasloop bench steps the current into iref by 4 percent with a 50 ps edge and reads
+       the overshoot of v(iref). The bias_loop row holds it to 75 percent, which the
+       loopprobe bench places at 46 degrees of phase margin. On the extracted core at 0.94 mA
+       the loop overshot by 94 percent at fast_cold, so a 41 fF capacitor (Cff) now bypasses Rm.
+     - bias_loop at every corner; make loopprobe records the margins.
+   * - L5
+     - Re-centring Cn to 0.93 of Cbc on the extraction would fail isolation at the
+       under-neutralized skew.
+     - minor
+     - Cn is re-centred on the extracted core to the balance between the two cold skews.
+     - isolation and isolation_mismatch_skew at the skew corners, extracted.
+   * - L6
+     - Extraction stops at the core's ports, so the wires to the undrawn networks carry no
+       load.
+     - minor
+     - spice/remneut.spice keeps 2 fF from each core port to vss, and cmloop the same on its
+       common-mode nodes.
+     - Every row on the extracted core.
+   * - L7
+     - The model bench reruns compression and function, about 4 CPU minutes a corner.
+     - minor
+     - Budgeted with the model.
+     - Comes with the model; CPU times are recorded with each landing.
