@@ -24,19 +24,26 @@ METAL_MA_PER_UM = 2.0
 
 # FLOORPLAN
 PITCH = 6.3                    # units abut, sharing their substrate rings
-ROW_Y = (0.0, 17.4)
+ROW_Y = (0.0, 18.55)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
-COLLECTOR_X = 6.3              # collector verticals at -x (cp) and +x (cn)
-BASE_X = 25.2                  # base verticals at -x (bp) and +x (bn), on the rings of the dummies
-CN_X = 14.0
-CN_Y = 35.5
-CROSS_Y = {"Cn1": 32.5, "Cn2": 29.5}
-VSS_X = 42.0
-BOTTOM = -72.0
+COLLECTOR_X = 22.05            # collector verticals over the outer units, cp at -x and cn at +x
+BASE_X = 25.2                  # base verticals on the rings of the dummies, bn at -x and bp at +x
+COLLECTOR_SIGN = {"p": -1, "n": 1}
+BASE_SIGN = {"p": 1, "n": -1}  # each base beside the collector that its Cn comes from
+VSS_X = 47.0
+PORT_Y = -9.5                  # base ports, at the top contacts of Rfp and Rfn
 COLLECTOR_W = COLLECTOR_MA / 2 / METAL_MA_PER_UM + 0.25  # a row line carries half a side
-VERTICAL_W = COLLECTOR_MA / METAL_MA_PER_UM + 0.05
+VERTICAL_W = 2.1               # TopMetal1, wide enough for four TopVia1 at each row line
+BASE_W = 0.4
+STRAP_H = 1.2
 BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
+
+# Each far line has a vss line 2 um beyond it, so every row line of one side sees the same
+# neighbours as its twin of the other side. The base lines run further apart to keep bp-bn low.
+LINE_GAP = 2.0
+BASE_GAP = 3.0
+SHIELD_W = 0.5
 
 # LAYERS
 LAYERS = {
@@ -122,27 +129,31 @@ columns = len(ROWS[0]) + 2
 row_x = [(k - (columns - 1) / 2) * PITCH for k in range(columns)]
 
 # Line heights above (collectors) and below (bases) a row centre, near line first.
-collector_lines = [(4.0, 4.0 + COLLECTOR_W), (5.0 + COLLECTOR_W, 5.0 + 2 * COLLECTOR_W)]
-base_lines = [(-4.4, -3.8), (-5.5, -4.9)]
+collector_lines = [(2.0, 2.0 + COLLECTOR_W)]
+collector_lines.append((collector_lines[0][1] + LINE_GAP, collector_lines[0][1] + LINE_GAP + COLLECTOR_W))
+base_lines = [(-2.0 - BASE_W, -2.0)]
+base_lines.append((base_lines[0][0] - BASE_GAP - BASE_W, base_lines[0][0] - BASE_GAP))
 line_order = ({"c": ("p", "n"), "b": ("p", "n")}, {"c": ("n", "p"), "b": ("n", "p")})
+tap_x = {"cp": -COLLECTOR_X, "cn": COLLECTOR_X, "bp": BASE_X, "bn": -BASE_X}
 line_y = {}
 
 for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
+    units = {"p": [], "n": []}
     for k, x in enumerate(row_x):
         place(npn, x, y)
         if k == 0 or k == columns - 1:
             box("M1", x - 0.3, y - 1.26, x + 0.3, y + 1.25)  # dummy, shorted to its emitter
         else:
             side = SIDE[pattern[k - 1]]
+            units[side].append(x)
             near = line_order[row]["c"].index(side)
             top_y = y + collector_lines[near][1]
             box("M1", x - 0.6, y + 1.01, x + 0.6, top_y)
             via_array("V1", x - 0.6, y + collector_lines[near][0], x + 0.6, top_y)
-            box("M2", x - 0.6, y + collector_lines[near][0], x + 0.6, top_y)
             near = line_order[row]["b"].index(side)
             bottom_y = y + base_lines[near][0]
             box("M1", x - 0.3, y - 1.26, x + 0.3, bottom_y)
-            via_array("V1", x - 0.3, bottom_y, x + 0.3, y + base_lines[near][1])
+            stack("M1", "M4", x - 0.3, bottom_y, x + 0.3, y + base_lines[near][1])
         via_array("V2", x - 0.925, y - 0.785, x + 0.925, y + 0.77)
 
     # substrate ties in the shared rings
@@ -154,81 +165,91 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
         box("M2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     # emitter strap
-    # It also covers the jogs up to the near lines to shield them from the collector verticals,
-    # so it is far wider than the 3.75 mA it sends to each side needs.
-    strap = (y + base_lines[0][1] + 0.25, y + collector_lines[0][0] - 0.25)
-    box("M3", -VSS_X - BAR_W / 2, strap[0], VSS_X + BAR_W / 2, strap[1])
+    box("M3", -VSS_X - BAR_W / 2, y - STRAP_H, VSS_X + BAR_W / 2, y + STRAP_H)
 
-    # row lines
-    span = row_x[-2] + 0.6
-    for index, side in enumerate(line_order[row]["c"]):
-        y1, y2 = collector_lines[index]
-        box("M2", -span, y + y1, span, y + y2)
-        line_y["c" + side, row] = (y + y1, y + y2)
-    for index, side in enumerate(line_order[row]["b"]):
-        y1, y2 = base_lines[index]
-        box("M2", -BASE_X - 0.5, y + y1, BASE_X + 0.5, y + y2)
-        line_y["b" + side, row] = (y + y1, y + y2)
+    # row lines, each only as long as its own units and its tap need
+    for kind, lines, reach, metal in (("c", collector_lines, 0.6, "M2"), ("b", base_lines, 0.3, "M4")):
+        for index, side in enumerate(line_order[row][kind]):
+            net = kind + side
+            half = VERTICAL_W / 2 if kind == "c" else 0.25
+            x1 = min(min(units[side]) - reach, tap_x[net] - half)
+            x2 = max(max(units[side]) + reach, tap_x[net] + half)
+            y1, y2 = lines[index]
+            box(metal, x1, y + y1, x2, y + y2)
+            line_y[net, row] = (y + y1, y + y2)
 
-# Shields on vss keep the collector lines and jogs from coupling to one base more than the
-# other: between the rows and below them on Metal1 to Metal3, and around the cross wires.
-shield = (ROW_Y[0] + collector_lines[1][1] + 1.0, ROW_Y[1] + base_lines[1][0] - 1.0)
-stack("M1", "M3", -VSS_X - BAR_W / 2, shield[0], VSS_X + BAR_W / 2, shield[1])
-bottom_shield = (ROW_Y[0] + base_lines[1][0] - 1.55, ROW_Y[0] + base_lines[1][0] - 1.0)
-stack("M1", "M3", -VSS_X - BAR_W / 2, bottom_shield[0], VSS_X + BAR_W / 2, bottom_shield[1])
-top_shield = (ROW_Y[1] + collector_lines[1][1] + 1.0, ROW_Y[1] + collector_lines[1][1] + 1.6)
-stack("M2", "M3", -VSS_X - BAR_W / 2, top_shield[0], VSS_X + BAR_W / 2, top_shield[1])
-gap = min(CROSS_Y.values()) - 0.5 - top_shield[1]
-cap_shield = (max(CROSS_Y.values()) + 0.5 + gap, max(CROSS_Y.values()) + 1.1 + gap)
-box("M3", -VSS_X - BAR_W / 2, cap_shield[0], VSS_X + BAR_W / 2, cap_shield[1])
-
-# COLLECTORS
-collector_top = CN_Y + 3.8
-for side, sign in (("p", -1), ("n", 1)):
-    x1, x2 = sign * COLLECTOR_X - VERTICAL_W / 2, sign * COLLECTOR_X + VERTICAL_W / 2
-    lowest = min(line_y["c" + side, row][0] for row in (0, 1))
-    box("M4", x1, lowest, x2, collector_top)
-    for row in (0, 1):
-        y1, y2 = line_y["c" + side, row]
-        stack("M2", "M4", x1, y1, x2, y2)
-    stack("M4", "TM1", x1, CN_Y, x2, collector_top)
-    box("TM1", x1, CN_Y, x2, collector_top + 3.0)
-    label("TM1", "c" + side, sign * COLLECTOR_X, collector_top + 2.0)
-
-# NEUTRALIZATION
-base_top = {"p": 0.0, "n": 0.0}
-for name, sign, side, base_net in NEUTRALIZATION:
-    x0 = sign * CN_X - side / 2
-    plate = cap(side, x0, CN_Y)
-    box("TM1", plate.left, plate.bottom, sign * COLLECTOR_X, plate.top)
-
-    # bottom plate tab and the cross wire from the base vertical
-    base = base_net[1]
-    base_x = (-1 if base == "p" else 1) * BASE_X
-    y = CROSS_Y[name]
-    box("M5", sign * CN_X - 0.9, CN_Y - 0.6, sign * CN_X + 0.9, CN_Y - 2.2)
-    stack("M4", "M5", sign * CN_X - 0.9, CN_Y - 2.2, sign * CN_X + 0.9, CN_Y - 1.2)
-    box("M4", sign * CN_X - 0.5, y - 0.5, sign * CN_X + 0.5, CN_Y - 1.2)
-    box("M3", base_x, y - 0.5, sign * CN_X, y + 0.5)
-    stack("M3", "M4", sign * CN_X - 0.5, y - 0.5, sign * CN_X + 0.5, y + 0.5)
-    stack("M3", "M4", base_x - 0.5, y - 0.5, base_x + 0.5, y + 0.5)
-    base_top[base] = max(base_top[base], y + 0.5)
-
-# BASES
-for side, sign in (("p", -1), ("n", 1)):
-    x = sign * BASE_X
-    box("M4", x - 0.5, BOTTOM, x + 0.5, max(base_top[side], line_y["b" + side, 1][1]))
-    for row in (0, 1):
-        y1, y2 = line_y["b" + side, row]
-        stack("M2", "M4", x - 0.5, y1, x + 0.5, y2)
-    label("M4", "b" + side, x, BOTTOM + 0.5)
-
-# VSS BARS
-vss_low = -52.0
+# VSS LINES
+# One beside each far line: below row 0, between the rows and above row 1.
+shields = [
+    (line_y["bn", 0][0] - LINE_GAP - SHIELD_W, line_y["bn", 0][0] - LINE_GAP),
+    (line_y["cn", 0][1] + LINE_GAP, line_y["cn", 0][1] + LINE_GAP + SHIELD_W),
+    (line_y["cp", 1][1] + LINE_GAP, line_y["cp", 1][1] + LINE_GAP + SHIELD_W),
+]
+for y1, y2 in shields:
+    box("M2", -VSS_X - BAR_W / 2, y1, VSS_X + BAR_W / 2, y2)
+    for sign in (-1, 1):
+        stack("M2", "M3", sign * VSS_X - BAR_W / 2, y1, sign * VSS_X + BAR_W / 2, y2)
 for sign in (-1, 1):
     x = sign * VSS_X
-    box("M3", x - BAR_W / 2, vss_low, x + BAR_W / 2, cap_shield[1])
+    box("M3", x - BAR_W / 2, shields[0][0], x + BAR_W / 2, shields[2][1])
     label("M3", "vss", x, ROW_Y[0])
+
+# NEUTRALIZATION
+# Each Cn sits inside its collector vertical, and its bottom plate reaches the base vertical beyond
+# it, so neither wire crosses the axis. A base on the far side is reached below the plates.
+CN_Y = shields[2][1] + 1.5
+collector_top = CN_Y + CN_SIDE + 1.0
+base_top = CN_Y + 0.8
+for name, sign, side, base_net in NEUTRALIZATION:
+    edge = sign * (COLLECTOR_X - VERTICAL_W / 2 - 0.65)
+    plate = cap(side, edge if sign < 0 else edge - side, CN_Y)
+    box("TM1", sign * COLLECTOR_X, plate.bottom, plate.center().x, plate.top)
+    base_x = BASE_SIGN[base_net[1]] * BASE_X
+    if base_x * sign > 0:
+        y1, y2 = CN_Y + 0.3, CN_Y + 0.8
+    else:
+        y1, y2 = CN_Y - 1.6, CN_Y - 1.1
+        box("M5", plate.center().x - 0.25, y1, plate.center().x + 0.25, CN_Y)
+    box("M5", plate.center().x, y1, base_x, y2)
+    stack("M4", "M5", base_x - 0.25, y1, base_x + 0.25, y2)
+
+# COLLECTORS
+# Both verticals start at the lower line of row 0, so they have the same length.
+collector_bottom = min(line_y[net, 0][0] for net in ("cp", "cn"))
+for side, sign in COLLECTOR_SIGN.items():
+    x1, x2 = sign * COLLECTOR_X - VERTICAL_W / 2, sign * COLLECTOR_X + VERTICAL_W / 2
+    box("TM1", x1, collector_bottom, x2, collector_top)
+    for row in (0, 1):
+        y1, y2 = line_y["c" + side, row]
+        stack("M2", "TM1", x1, y1, x2, y2)
+    label("TM1", "c" + side, sign * COLLECTOR_X, collector_top - 1.0)
+
+# BASES
+for side, sign in BASE_SIGN.items():
+    x = sign * BASE_X
+    box("M4", x - 0.25, PORT_Y - 0.15, x + 0.25, base_top)
+    stack("M1", "M4", x - 0.3, PORT_Y - 0.15, x + 0.3, PORT_Y + 0.45)
+    stack("M4", "TM1", x - 0.85, PORT_Y - 0.3, x + 0.85, PORT_Y + 1.55)
+    label("M4", "b" + side, x, PORT_Y)
+
+# BASE DAMPERS
+# Cdp and Cdn sit just inside the base ports and share one line to Rd under the pair.
+damp_y = PORT_Y - 4.0
+for sign in (-1, 1):
+    inner = sign * (BASE_X - 2.0)
+    plate = cap(CDAMP_SIDE, min(inner, inner - sign * CDAMP_SIDE), PORT_Y - 2.5)
+    box("TM1", sign * (BASE_X - 0.85), PORT_Y - 0.3, inner - sign * 0.5, plate.top)
+    x = sign * (BASE_X - 4.0)
+    box("M5", x - 0.5, damp_y - 0.25, x + 0.5, PORT_Y - 2.5)
+    stack("M3", "M5", x - 0.5, damp_y - 0.25, x + 0.5, damp_y + 0.25)
+box("M3", -(BASE_X - 3.5), damp_y - 0.25, BASE_X - 3.5, damp_y + 0.25)
+
+rd_y = PORT_Y - 1.0
+place(pcell("rppd", RD), -1.0, rd_y)
+box("M1", -0.3, rd_y + 0.93, 0.3, shields[0][1])
+via_array("V1", -0.3, shields[0][0], 0.3, shields[0][1])
+box("M1", -0.3, damp_y - 0.25, 0.3, rd_y - 0.13)
+stack("M1", "M3", -0.3, damp_y - 0.25, 0.3, damp_y + 0.25)
 
 # REPLICA
 qr_x = row_x[-1] + PITCH
@@ -238,88 +259,56 @@ place(ptap, qr_x - PITCH / 2 - 0.39, -0.39)
 stack("M1", "M2", qr_x - PITCH / 2 - 0.25, -0.3, qr_x - PITCH / 2 + 0.25, 0.3)
 via_array("V2", qr_x - PITCH / 2 - 0.3, -0.3, qr_x - PITCH / 2 + 0.3, 0.3)
 vbias_x = qr_x + 2.0
-qbase_x = qr_x - 2.0
 box("M1", qr_x - 0.6, 1.01, qr_x + 0.6, 6.0)
 stack("M1", "M2", qr_x - 0.6, 4.4, qr_x + 0.6, 6.0)
 box("M2", qr_x - 0.6, 4.4, vbias_x + 0.5, 6.0)
 box("M1", qr_x - 0.3, -1.26, qr_x + 0.3, -5.5)
 stack("M1", "M2", qr_x - 0.3, -5.5, qr_x + 0.3, -3.9)
-box("M2", qbase_x - 0.5, -5.5, qr_x + 0.3, -3.9)
 
 # FEED RESISTORS
-res_y = -68.0
-res_top = res_y + 10.28                      # centre of the top contact
-res_bottom = res_y - 0.28
+# Rfp and Rfn hang below their own base ports, and vbias runs along their far ends.
+res_y = PORT_Y - 10.28
+res_bottom = res_y - 0.28                    # centre of the bottom contact
+res_top = res_y + 10.28
 rppd_cell = pcell("rppd", RF)
 names = ["Rfp", "Rfn"] + [f"Rm{i}" for i in range(1, 9)]
-res_x = {"Rfp": -1.5, "Rfn": 1.0}
-res_x.update({f"Rm{i}": 3.5 + 2.0 * (i - 1) for i in range(1, 9)})
+pin = {"Rfp": BASE_X, "Rfn": -BASE_X}
+pin.update({f"Rm{i}": BASE_X + 2.5 + 2.0 * (i - 1) for i in range(1, 9)})
 for name in names:
-    place(rppd_cell, res_x[name], res_y)
-pin = {name: res_x[name] + 0.25 for name in names}
+    place(rppd_cell, pin[name] - 0.25, res_y)
 
 # Rm in series, alternating ends
 for i in range(1, 8):
     a, b = pin[f"Rm{i}"], pin[f"Rm{i + 1}"]
-    y = res_bottom if i % 2 else res_top
+    y = res_top if i % 2 else res_bottom
     box("M1", a - 0.23, y - 0.15, b + 0.23, y + 0.15)
 
-# vbias: Rf and Rm1 tops, Cdec, QR collector
-vbias_y = res_top + 1.6
+# vbias: Rf and Rm1 bottoms, Cdec, QR collector
+vbias_y = res_bottom - 2.0
 for name in ("Rfp", "Rfn", "Rm1"):
-    box("M1", pin[name] - 0.3, res_top - 0.15, pin[name] + 0.3, vbias_y + 0.5)
-    stack("M1", "M3", pin[name] - 0.3, vbias_y - 0.5, pin[name] + 0.3, vbias_y + 0.5)
-box("M3", pin["Rfp"] - 0.3, vbias_y - 0.5, vbias_x + 0.5, vbias_y + 0.5)
-box("M4", vbias_x - 0.5, vbias_y - 0.5, vbias_x + 0.5, 6.0)
-stack("M3", "M4", vbias_x - 0.5, vbias_y - 0.5, vbias_x + 0.5, vbias_y + 0.5)
+    box("M1", pin[name] - 0.3, vbias_y - 0.3, pin[name] + 0.3, res_bottom + 0.15)
+    stack("M1", "M2", pin[name] - 0.3, vbias_y - 0.3, pin[name] + 0.3, vbias_y + 0.3)
+cdec_x = VSS_X + BAR_W / 2 + 1.0
+box("M2", pin["Rfn"] - 0.3, vbias_y - 0.3, cdec_x + 2.85, vbias_y + 0.3)
+box("M4", vbias_x - 0.5, vbias_y - 0.3, vbias_x + 0.5, 6.0)
+stack("M2", "M4", vbias_x - 0.5, vbias_y - 0.3, vbias_x + 0.5, vbias_y + 0.3)
 stack("M2", "M4", vbias_x - 0.5, 4.4, vbias_x + 0.5, 6.0)
-label("M3", "iref", pin["Rfp"], vbias_y)
+label("M2", "iref", pin["Rfn"], vbias_y)
 
 # Rm8 to the replica base
-box("M1", pin["Rm8"] - 0.3, res_top - 0.3, pin["Rm8"] + 0.3, res_top + 0.3)
-stack("M1", "M2", pin["Rm8"] - 0.3, res_top - 0.3, pin["Rm8"] + 0.3, res_top + 0.3)
-box("M2", pin["Rm8"] - 0.3, res_top - 0.3, qbase_x + 0.5, res_top + 0.3)
-box("M4", qbase_x - 0.5, res_top - 0.3, qbase_x + 0.5, -3.9)
-stack("M2", "M4", qbase_x - 0.5, res_top - 0.3, qbase_x + 0.5, res_top + 0.3)
-stack("M2", "M4", qbase_x - 0.5, -5.5, qbase_x + 0.5, -3.9)
-
-# Rf to the bases, below the resistors so that both lines see only the substrate
-feed_y = res_bottom - 2.0
-for name, sign in (("Rfp", -1), ("Rfn", 1)):
-    x = pin[name]
-    box("M1", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
-    stack("M1", "M2", x - 0.3, res_bottom - 0.3, x + 0.3, res_bottom + 0.3)
-    box("M2", x - 0.3, feed_y - 0.3, x + 0.3, res_bottom)
-    box("M2", x, feed_y - 0.3, sign * BASE_X, feed_y + 0.3)
-    stack("M2", "M4", sign * BASE_X - 0.5, feed_y - 0.3, sign * BASE_X + 0.5, feed_y + 0.3)
+qbase_x = pin["Rm8"]
+box("M1", qbase_x - 0.3, res_bottom - 0.6, qbase_x + 0.3, res_bottom + 0.15)
+stack("M1", "M4", qbase_x - 0.3, res_bottom - 0.6, qbase_x + 0.3, res_bottom)
+box("M4", qbase_x - 0.3, res_bottom - 0.6, qbase_x + 0.3, -3.9)
+stack("M2", "M4", qbase_x - 0.3, -5.5, qbase_x + 0.3, -3.9)
+box("M2", qr_x - 0.3, -5.5, qbase_x + 0.3, -3.9)
 
 # DECOUPLING
-cdec_y = -51.6
-plate = cap(CDEC_SIDE, -CDEC_SIDE / 2, cdec_y)
-box("TM1", -1.3, plate.bottom, 1.3, vbias_y - 0.5)
-stack("M3", "TM1", -1.3, vbias_y - 0.5, 1.3, vbias_y + 2.1)
-for sign in (-1, 1):
-    box("M5", sign * (CDEC_SIDE / 2 + 0.6), -20.0, sign * VSS_X, -17.0)
-    stack("M3", "M5", sign * VSS_X - BAR_W / 2, -20.0, sign * VSS_X + BAR_W / 2, -17.0)
-
-# BASE DAMPERS
-damp_y = -12.7
-damp_line = -10.1
-for sign in (-1, 1):
-    x = sign * 16.0
-    plate = cap(CDAMP_SIDE, x - CDAMP_SIDE / 2, damp_y + 0.6)
-    box("TM1", x, plate.bottom, sign * BASE_X, plate.top)
-    stack("M4", "TM1", sign * BASE_X - 1.3, damp_y + 0.6, sign * BASE_X + 1.3, damp_y + 4.6)
-    inner = x - sign * (CDAMP_SIDE / 2 + 0.6)
-    box("M5", inner, damp_y, inner - sign * 1.4, damp_y + 5.2)
-    stack("M3", "M5", inner - sign * 1.4, damp_line - 0.6, inner, damp_line + 0.6)
-box("M3", -16.0 + 3.0, damp_line - 0.5, 16.0 - 3.0, damp_line + 0.5)
-
-rd_y = -13.0
-place(pcell("rppd", RD), -1.0, rd_y)
-stack("M1", "M3", -1.0, rd_y + 0.93, 1.0, rd_y + 1.23)
-box("M3", -0.5, rd_y + 0.93, 0.5, damp_line)
-stack("M1", "M5", -1.0, rd_y - 0.43, 1.0, rd_y - 0.13)
-box("M5", -1.0, rd_y - 0.43, 1.0, cdec_y + CDEC_SIDE + 0.6)
+cdec_y = vbias_y + 2.5
+plate = cap(CDEC_SIDE, cdec_x + 0.6, cdec_y)
+box("TM1", cdec_x + 1.15, vbias_y - 0.85, cdec_x + 2.85, plate.bottom + 1.0)
+stack("M2", "TM1", cdec_x + 1.15, vbias_y - 0.85, cdec_x + 2.85, vbias_y + 0.85)
+stack("M3", "M5", VSS_X - BAR_W / 2, -2.0, VSS_X + BAR_W / 2, 2.0)
+box("M5", VSS_X - BAR_W / 2, -2.0, cdec_x + 1.0, 2.0)
 
 layout.write(output)
