@@ -24,7 +24,7 @@ METAL_MA_PER_UM = 2.0
 
 # FLOORPLAN
 PITCH = 6.3                    # units abut, sharing their substrate rings
-ROW_Y = (0.0, 18.55)
+ROW_Y = (0.0, 19.55)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
 COLLECTOR_X = 22.05            # collector verticals over the outer units, cp at -x and cn at +x
@@ -41,8 +41,9 @@ BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
 
 # Each far line has a vss line 2 um beyond it, so every row line of one side sees the same
 # neighbours as its twin of the other side. The base lines run further apart to keep bp-bn low.
-LINE_GAP = 2.0
+LINE_GAP = 3.0
 BASE_GAP = 3.0
+SHIELD_GAP = 2.0
 SHIELD_W = 0.5
 
 # LAYERS
@@ -181,9 +182,9 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
 # VSS LINES
 # One beside each far line: below row 0, between the rows and above row 1.
 shields = [
-    (line_y["bn", 0][0] - LINE_GAP - SHIELD_W, line_y["bn", 0][0] - LINE_GAP),
-    (line_y["cn", 0][1] + LINE_GAP, line_y["cn", 0][1] + LINE_GAP + SHIELD_W),
-    (line_y["cp", 1][1] + LINE_GAP, line_y["cp", 1][1] + LINE_GAP + SHIELD_W),
+    (line_y["bn", 0][0] - SHIELD_GAP - SHIELD_W, line_y["bn", 0][0] - SHIELD_GAP),
+    (line_y["cn", 0][1] + SHIELD_GAP, line_y["cn", 0][1] + SHIELD_GAP + SHIELD_W),
+    (line_y["cp", 1][1] + SHIELD_GAP, line_y["cp", 1][1] + SHIELD_GAP + SHIELD_W),
 ]
 for y1, y2 in shields:
     box("M2", -VSS_X - BAR_W / 2, y1, VSS_X + BAR_W / 2, y2)
@@ -195,20 +196,19 @@ for sign in (-1, 1):
     label("M3", "vss", x, ROW_Y[0])
 
 # NEUTRALIZATION
-# Each Cn sits inside its collector vertical, and its bottom plate reaches the base vertical beyond
-# it, so neither wire crosses the axis. A base on the far side is reached below the plates.
-CN_Y = shields[2][1] + 1.5
-collector_top = CN_Y + CN_SIDE + 1.0
-base_top = CN_Y + 0.8
+# Each Cn sits between the rows beyond the end of row 0, just outside the base vertical that its
+# bottom plate joins, and its top plate reaches over that vertical to its collector. A base on
+# the far side is reached by a Metal5 line between the two collector lines of row 0.
+CN_Y = line_y["cp", 0][1] + 1.4
 for name, sign, side, base_net in NEUTRALIZATION:
-    edge = sign * (COLLECTOR_X - VERTICAL_W / 2 - 0.65)
-    plate = cap(side, edge if sign < 0 else edge - side, CN_Y)
+    edge = sign * (BASE_X + 0.65)
+    plate = cap(side, edge - side if sign < 0 else edge, CN_Y)
     box("TM1", sign * COLLECTOR_X, plate.bottom, plate.center().x, plate.top)
     base_x = BASE_SIGN[base_net[1]] * BASE_X
     if base_x * sign > 0:
         y1, y2 = CN_Y + 0.3, CN_Y + 0.8
     else:
-        y1, y2 = CN_Y - 1.6, CN_Y - 1.1
+        y1, y2 = line_y["cp", 0][1] + 0.45, line_y["cp", 0][1] + 0.95
         box("M5", plate.center().x - 0.25, y1, plate.center().x + 0.25, CN_Y)
     box("M5", plate.center().x, y1, base_x, y2)
     stack("M4", "M5", base_x - 0.25, y1, base_x + 0.25, y2)
@@ -216,6 +216,7 @@ for name, sign, side, base_net in NEUTRALIZATION:
 # COLLECTORS
 # Both verticals start at the lower line of row 0, so they have the same length.
 collector_bottom = min(line_y[net, 0][0] for net in ("cp", "cn"))
+collector_top = shields[2][1] + 1.5
 for side, sign in COLLECTOR_SIGN.items():
     x1, x2 = sign * COLLECTOR_X - VERTICAL_W / 2, sign * COLLECTOR_X + VERTICAL_W / 2
     box("TM1", x1, collector_bottom, x2, collector_top)
@@ -225,6 +226,7 @@ for side, sign in COLLECTOR_SIGN.items():
     label("TM1", "c" + side, sign * COLLECTOR_X, collector_top - 1.0)
 
 # BASES
+base_top = max(line_y["bp", 1][1], line_y["bn", 1][1])
 for side, sign in BASE_SIGN.items():
     x = sign * BASE_X
     box("M4", x - 0.25, PORT_Y - 0.15, x + 0.25, base_top)
@@ -236,13 +238,13 @@ for side, sign in BASE_SIGN.items():
 # Cdp and Cdn sit just inside the base ports and share one line to Rd under the pair.
 damp_y = PORT_Y - 4.0
 for sign in (-1, 1):
-    inner = sign * (BASE_X - 2.0)
+    inner = sign * (BASE_X - 2.5)
     plate = cap(CDAMP_SIDE, min(inner, inner - sign * CDAMP_SIDE), PORT_Y - 2.5)
     box("TM1", sign * (BASE_X - 0.85), PORT_Y - 0.3, inner - sign * 0.5, plate.top)
-    x = sign * (BASE_X - 4.0)
+    x = sign * (BASE_X - 4.5)
     box("M5", x - 0.5, damp_y - 0.25, x + 0.5, PORT_Y - 2.5)
     stack("M3", "M5", x - 0.5, damp_y - 0.25, x + 0.5, damp_y + 0.25)
-box("M3", -(BASE_X - 3.5), damp_y - 0.25, BASE_X - 3.5, damp_y + 0.25)
+box("M3", -(BASE_X - 4.0), damp_y - 0.25, BASE_X - 3.5, damp_y + 0.25)
 
 rd_y = PORT_Y - 1.0
 place(pcell("rppd", RD), -1.0, rd_y)
