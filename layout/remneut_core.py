@@ -150,26 +150,26 @@ for row, (y, pattern) in enumerate(zip(ROW_Y, ROWS)):
             near = line_order[row]["c"].index(side)
             top_y = y + collector_lines[near][1]
             box("M1", x - 0.6, y + 1.01, x + 0.6, top_y)
-            via_array("V1", x - 0.6, y + collector_lines[near][0], x + 0.6, top_y)
+            stack("M1", "M3", x - 0.6, y + collector_lines[near][0], x + 0.6, top_y)
             near = line_order[row]["b"].index(side)
             bottom_y = y + base_lines[near][0]
             box("M1", x - 0.3, y - 1.26, x + 0.3, bottom_y)
             stack("M1", "M4", x - 0.3, bottom_y, x + 0.3, y + base_lines[near][1])
-        via_array("V2", x - 0.925, y - 0.785, x + 0.925, y + 0.77)
 
     # substrate ties in the shared rings
     for k in range(1, columns):
         x = row_x[k] - PITCH / 2
         place(ptap, x - 0.39, y - 0.39)
         stack("M1", "M2", x - 0.25, y - 0.3, x + 0.25, y + 0.3)
-        via_array("V2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        box("M2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     # emitter strap
-    box("M3", -VSS_X - BAR_W / 2, y - STRAP_H, VSS_X + BAR_W / 2, y + STRAP_H)
+    # It is on Metal2, where the emitters already are, so the collector lines can go up to Metal3.
+    box("M2", -VSS_X - BAR_W / 2, y - STRAP_H, VSS_X + BAR_W / 2, y + STRAP_H)
+    for sign in (-1, 1):
+        stack("M2", "M3", sign * VSS_X - BAR_W / 2, y - STRAP_H, sign * VSS_X + BAR_W / 2, y + STRAP_H)
 
     # row lines, each only as long as its own units and its tap need
-    for kind, lines, reach, metal in (("c", collector_lines, 0.6, "M2"), ("b", base_lines, 0.3, "M4")):
+    for kind, lines, reach, metal in (("c", collector_lines, 0.6, "M3"), ("b", base_lines, 0.3, "M4")):
         for index, side in enumerate(line_order[row][kind]):
             net = kind + side
             half = VERTICAL_W / 2 if kind == "c" else 0.25
@@ -222,7 +222,7 @@ for side, sign in COLLECTOR_SIGN.items():
     box("TM1", x1, collector_bottom, x2, collector_top)
     for row in (0, 1):
         y1, y2 = line_y["c" + side, row]
-        stack("M2", "TM1", x1, y1, x2, y2)
+        stack("M3", "TM1", x1, y1, x2, y2)
     label("TM1", "c" + side, sign * COLLECTOR_X, collector_top - 1.0)
 
 # BASES
@@ -256,10 +256,8 @@ stack("M1", "M3", -0.3, damp_y - 0.25, 0.3, damp_y + 0.25)
 # REPLICA
 qr_x = row_x[-1] + PITCH
 place(npn, qr_x, ROW_Y[0])
-via_array("V2", qr_x - 0.925, -0.785, qr_x + 0.925, 0.77)
 place(ptap, qr_x - PITCH / 2 - 0.39, -0.39)
 stack("M1", "M2", qr_x - PITCH / 2 - 0.25, -0.3, qr_x - PITCH / 2 + 0.25, 0.3)
-via_array("V2", qr_x - PITCH / 2 - 0.3, -0.3, qr_x - PITCH / 2 + 0.3, 0.3)
 vbias_x = qr_x + 2.0
 box("M1", qr_x - 0.6, 1.01, qr_x + 0.6, 6.0)
 stack("M1", "M2", qr_x - 0.6, 4.4, qr_x + 0.6, 6.0)
