@@ -248,9 +248,9 @@ cell remneut_pair {
             Qp1..Qp8, Qn1..Qn8: eight separate Nx=1 units a side; each instance gets its own
             mismatch draw, so 8 units give about 2.5 % sigma per side
         }
-        Cn  {w 3.05e-6 l 3.05e-6}  1120 220 44 {
-            Cn1, Cn2 3.05 x 3.05 um, 14.4 fF: 0.97 of the 14.9 fF effective Cbc of one side
-            with its wiring, which balances isolation at the two MIM against HBT lot skews
+        Cn  {w 2.93e-6 l 2.93e-6}  1120 220 44 {
+            Cn1, Cn2 2.93 x 2.93 um, 13.4 fF: centred on the extracted core between the two
+            MIM against HBT lot skews, since the drawn cross wires add to Cn
         }
     }
 
@@ -420,16 +420,16 @@ cell remneut_match_in {
     }
 
     sizes {
-        Csh  {w 10.5e-6 l 10.5e-6}  -340   60 32 {
-            Cshp, Cshn shunt 10.5 x 10.5 um, 167 fF: with Lin, transforms the 50 ohm port
+        Csh  {w 11.5e-6 l 11.5e-6}  -340   60 32 {
+            Cshp, Cshn shunt 11.5 x 11.5 um, 200 fF: with Lin, transforms the 50 ohm port
             down to the base resistance
         }
         Cb   {w 20e-6 l 20e-6}       140 -110 34 {
             Cbp, Cbn DC block 20 x 20 um, 603 fF: -11 ohm at 24 GHz, absorbed into Lin
         }
-        Lin  {l 675p}                480   90 34 {
-            Lp, Ln: Lin 675 pH, Q 12, series-resonates the base capacitance a little above
-            24 GHz, so the slow corners stay matched
+        Lin  {l 590p}                480   90 34 {
+            Lp, Ln: Lin 590 pH, Q 12, series-resonates the extracted base capacitance a
+            little above 24 GHz, so the slow corners stay matched
         }
     }
 
@@ -465,8 +465,8 @@ cell remneut_match_out {
     }
 
     sizes {
-        L   {lh 55p k 0.6}         -300 -150 36 {
-            L 2 x 55 pH, k 0.6: tunes the collector capacitance and the damper caps to
+        L   {lh 53p k 0.6}         -300 -150 36 {
+            L 2 x 53 pH, k 0.6: tunes the extracted collector capacitance and the damper caps to
             24.1 GHz, Q 12 differential
         }
         Cv  {w 30e-6 l 30e-6}      -360  170 22 {

@@ -5,17 +5,18 @@ V {}
 S {}
 E {}
 T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -360 -190 0 0 0.3 0.3 {}
-T {Cshp, Cshn shunt 10.5 x 10.5 um,
-167 fF: with Lin, transforms the
+T {Cshp, Cshn shunt 11.5 x 11.5 um,
+200 fF: with Lin, transforms the
 50 ohm port down to the base
 resistance} -340 60 0 0 0.3 0.3 {}
 T {Cbp, Cbn DC block 20 x 20 um,
 603 fF: -11 ohm at 24 GHz,
 absorbed into Lin} 140 -110 0 0 0.3 0.3 {}
-T {Lp, Ln: Lin 675 pH, Q 12,
-series-resonates the base
-capacitance a little above 24 GHz,
-so the slow corners stay matched} 480 90 0 0 0.3 0.3 {}
+T {Lp, Ln: Lin 590 pH, Q 12,
+series-resonates the extracted
+base capacitance a little above
+24 GHz, so the slow corners stay
+matched} 480 90 0 0 0.3 0.3 {}
 N -360 0 0 0 {lab=rfp}
 N 0 0 200 0 {lab=rfp}
 N 200 60 200 90 {lab=xp}
@@ -35,14 +36,14 @@ C {opin.sym} 760 520 0 0 {name=p4 lab=bn}
 C {iopin.sym} -360 640 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 30 0 0 {name=Cshp
 model=cap_cmim
-w=10.5e-6
-l=10.5e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 370 0 0 {name=Cshn
 model=cap_cmim
-w=10.5e-6
-l=10.5e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 200 30 0 0 {name=Cbp
@@ -58,10 +59,10 @@ l=20e-6
 m=1
 spiceprefix=X}
 C {cells/coil.sym} 400 120 0 0 {name=Lp
-l=675p
+l=590p
 spiceprefix=X}
 C {cells/coil.sym} 400 460 0 0 {name=Ln
-l=675p
+l=590p
 spiceprefix=X}
 C {lab_pin.sym} 0 60 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 90 0 0 {name=l2 sig_type=std_logic lab=xp}

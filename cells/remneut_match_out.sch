@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -360 -230 0 0 0.3 0.3 {}
-T {L 2 x 55 pH, k 0.6: tunes the
-collector capacitance and the damper
-caps to 24.1 GHz, Q 12 differential} -300 -150 0 0 0.3 0.3 {}
+T {L 2 x 53 pH, k 0.6: tunes the
+extracted collector capacitance and
+the damper caps to 24.1 GHz, Q 12
+differential} -300 -150 0 0 0.3 0.3 {}
 T {Cv centre-tap
 decoupling 30 x 30 um,
 1.35 pF} -360 170 0 0 0.3 0.3 {}
@@ -56,7 +57,7 @@ C {opin.sym} 860 390 0 0 {name=p4 lab=rfn}
 C {iopin.sym} -360 440 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -360 480 0 0 {name=p6 lab=vss}
 C {cells/coil_ct.sym} 0 150 0 0 {name=L
-lh=55p
+lh=53p
 k=0.6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -120 210 0 0 {name=Cv

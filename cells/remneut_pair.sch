@@ -7,10 +7,10 @@ E {}
 T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} 40 -240 0 0 0.3 0.3 {}
 T {Qp1..Qp8, Qn1..Qn8: eight separate Nx=1 units a side; each instance gets its own mismatch
 draw, so 8 units give about 2.5 % sigma per side} 100 120 0 0 0.3 0.3 {}
-T {Cn1, Cn2 3.05 x 3.05 um, 14.4 fF: 0.97 of
-the 14.9 fF effective Cbc of one side with
-its wiring, which balances isolation at the
-two MIM against HBT lot skews} 1120 220 0 0 0.3 0.3 {}
+T {Cn1, Cn2 2.93 x 2.93 um, 13.4 fF: centred on
+the extracted core between the two MIM
+against HBT lot skews, since the drawn cross
+wires add to Cn} 1120 220 0 0 0.3 0.3 {}
 N 140 -30 140 -70 {lab=outp}
 N 100 0 100 70 {lab=inp}
 N 140 0 140 30 {lab=vss}
@@ -162,14 +162,14 @@ spiceprefix=X
 Nx=1}
 C {sg13g2_pr/cap_cmim.sym} 1180 150 0 0 {name=Cn1
 model=cap_cmim
-w=3.05e-6
-l=3.05e-6
+w=2.93e-6
+l=2.93e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1380 150 0 0 {name=Cn2
 model=cap_cmim
-w=3.05e-6
-l=3.05e-6
+w=2.93e-6
+l=2.93e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 140 30 0 1 {name=l1 sig_type=std_logic lab=vss}

@@ -1,7 +1,7 @@
 import pya
 
 # NEUTRALIZATION CAPACITORS
-CN_SIDE = 3.05                 # um, square cap_cmim
+CN_SIDE = 2.93                 # um, square cap_cmim
 NEUTRALIZATION = (             # name, side of the axis, MIM side, base on the bottom plate
     ("Cn1", -1, CN_SIDE, "bn"),
     ("Cn2", 1, CN_SIDE, "bp"),
