@@ -24,7 +24,6 @@ METAL_MA_PER_UM = 2.0
 
 # FLOORPLAN
 PITCH = 6.3                    # units abut, sharing their substrate rings
-ROW_Y = (0.0, 19.55)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
 COLLECTOR_X = 22.05            # collector verticals over the outer units, cp at -x and cn at +x
@@ -35,7 +34,7 @@ VSS_X = 47.0
 PORT_Y = -9.5                  # base ports, at the top contacts of Rfp and Rfn
 COLLECTOR_W = COLLECTOR_MA / 2 / METAL_MA_PER_UM + 0.25  # a row line carries half a side
 VERTICAL_W = 2.1               # TopMetal1, wide enough for four TopVia1 at each row line
-BASE_W = 0.4
+BASE_W = 0.3
 STRAP_H = 1.2
 BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
 
@@ -134,6 +133,7 @@ collector_lines = [(2.0, 2.0 + COLLECTOR_W)]
 collector_lines.append((collector_lines[0][1] + LINE_GAP, collector_lines[0][1] + LINE_GAP + COLLECTOR_W))
 base_lines = [(-2.0 - BASE_W, -2.0)]
 base_lines.append((base_lines[0][0] - BASE_GAP - BASE_W, base_lines[0][0] - BASE_GAP))
+ROW_Y = (0.0, collector_lines[1][1] + 2 * SHIELD_GAP + SHIELD_W - base_lines[1][0])
 line_order = ({"c": ("p", "n"), "b": ("p", "n")}, {"c": ("n", "p"), "b": ("n", "p")})
 tap_x = {"cp": -COLLECTOR_X, "cn": COLLECTOR_X, "bp": BASE_X, "bn": -BASE_X}
 line_y = {}
