@@ -196,10 +196,10 @@ for sign in (-1, 1):
     label("M3", "vss", x, ROW_Y[0])
 
 # NEUTRALIZATION
-# Each Cn sits between the rows beyond the end of row 0, just outside the base vertical that its
-# bottom plate joins, and its top plate reaches over that vertical to its collector. A base on
-# the far side is reached by a Metal5 line between the two collector lines of row 0.
-CN_Y = line_y["cp", 0][1] + 1.4
+# Each Cn sits beyond the end of row 0, level with its lower collector line and just outside the
+# base vertical that its bottom plate joins. Its top plate reaches over that vertical to its
+# collector. A base on the far side is reached by a Metal5 line between the collector lines of row 0.
+CN_Y = line_y["cp", 0][0] - 0.2
 for name, sign, side, base_net in NEUTRALIZATION:
     edge = sign * (BASE_X + 0.65)
     plate = cap(side, edge - side if sign < 0 else edge, CN_Y)
