@@ -244,7 +244,7 @@ for sign in (-1, 1):
     x = sign * (BASE_X - 4.5)
     box("M5", x - 0.5, damp_y - 0.25, x + 0.5, PORT_Y - 2.5)
     stack("M3", "M5", x - 0.5, damp_y - 0.25, x + 0.5, damp_y + 0.25)
-box("M3", -(BASE_X - 4.0), damp_y - 0.25, BASE_X - 3.5, damp_y + 0.25)
+box("M3", -(BASE_X - 4.0), damp_y - 0.25, BASE_X - 4.0, damp_y + 0.25)
 
 rd_y = PORT_Y - 1.0
 place(pcell("rppd", RD), -1.0, rd_y)
