@@ -24,7 +24,6 @@ METAL_MA_PER_UM = 2.0
 
 # FLOORPLAN
 PITCH = 6.3                    # units abut, sharing their substrate rings
-ROW_Y = (0.0, 19.55)
 ROWS = ("ABBAABBA", "BAABBAAB")  # A is side p
 SIDE = {"A": "p", "B": "n"}
 COLLECTOR_X = 22.05            # collector verticals over the outer units, cp at -x and cn at +x
@@ -35,7 +34,7 @@ VSS_X = 47.0
 PORT_Y = -9.5                  # base ports, at the top contacts of Rfp and Rfn
 COLLECTOR_W = COLLECTOR_MA / 2 / METAL_MA_PER_UM + 0.25  # a row line carries half a side
 VERTICAL_W = 2.1               # TopMetal1, wide enough for four TopVia1 at each row line
-BASE_W = 0.4
+BASE_W = 0.3
 STRAP_H = 1.2
 BAR_W = VSS_MA / 2 / METAL_MA_PER_UM + 0.25  # vss leaves on both sides
 
@@ -134,6 +133,7 @@ collector_lines = [(2.0, 2.0 + COLLECTOR_W)]
 collector_lines.append((collector_lines[0][1] + LINE_GAP, collector_lines[0][1] + LINE_GAP + COLLECTOR_W))
 base_lines = [(-2.0 - BASE_W, -2.0)]
 base_lines.append((base_lines[0][0] - BASE_GAP - BASE_W, base_lines[0][0] - BASE_GAP))
+ROW_Y = (0.0, collector_lines[1][1] + 2 * SHIELD_GAP + SHIELD_W - base_lines[1][0])
 line_order = ({"c": ("p", "n"), "b": ("p", "n")}, {"c": ("n", "p"), "b": ("n", "p")})
 tap_x = {"cp": -COLLECTOR_X, "cn": COLLECTOR_X, "bp": BASE_X, "bn": -BASE_X}
 line_y = {}
@@ -196,10 +196,10 @@ for sign in (-1, 1):
     label("M3", "vss", x, ROW_Y[0])
 
 # NEUTRALIZATION
-# Each Cn sits between the rows beyond the end of row 0, just outside the base vertical that its
-# bottom plate joins, and its top plate reaches over that vertical to its collector. A base on
-# the far side is reached by a Metal5 line between the two collector lines of row 0.
-CN_Y = line_y["cp", 0][1] + 1.4
+# Each Cn sits beyond the end of row 0, level with its lower collector line and just outside the
+# base vertical that its bottom plate joins. Its top plate reaches over that vertical to its
+# collector. A base on the far side is reached by a Metal5 line between the collector lines of row 0.
+CN_Y = line_y["cp", 0][0] - 0.2
 for name, sign, side, base_net in NEUTRALIZATION:
     edge = sign * (BASE_X + 0.65)
     plate = cap(side, edge - side if sign < 0 else edge, CN_Y)
@@ -244,7 +244,7 @@ for sign in (-1, 1):
     x = sign * (BASE_X - 4.5)
     box("M5", x - 0.5, damp_y - 0.25, x + 0.5, PORT_Y - 2.5)
     stack("M3", "M5", x - 0.5, damp_y - 0.25, x + 0.5, damp_y + 0.25)
-box("M3", -(BASE_X - 4.0), damp_y - 0.25, BASE_X - 3.5, damp_y + 0.25)
+box("M3", -(BASE_X - 4.0), damp_y - 0.25, BASE_X - 4.0, damp_y + 0.25)
 
 rd_y = PORT_Y - 1.0
 place(pcell("rppd", RD), -1.0, rd_y)
