@@ -12,6 +12,7 @@ UNIT = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
 RF = {"w": "0.5u", "l": "10u", "b": "0"}
 RD = {"w": "2u", "l": "0.8u", "b": "0"}
 CDEC_SIDE = 36.0
+CFF_SIDE = 5.0
 CDAMP_SIDE = 4.0
 
 # CURRENT DENSITY
@@ -302,6 +303,16 @@ stack("M1", "M4", qbase_x - 0.3, res_bottom - 0.6, qbase_x + 0.3, res_bottom)
 box("M4", qbase_x - 0.3, res_bottom - 0.6, qbase_x + 0.3, -3.9)
 stack("M2", "M4", qbase_x - 0.3, -5.5, qbase_x + 0.3, -3.9)
 box("M2", qr_x - 0.3, -5.5, qbase_x + 0.3, -3.9)
+
+# SPEED-UP CAPACITOR
+# Cff sits right of the Rm chain: bottom plate to the replica base, top plate down to vbias.
+cff_x = qbase_x + 1.5
+cff_y = res_bottom + 2.0
+plate = cap(CFF_SIDE, cff_x, cff_y)
+stack("M4", "M5", qbase_x - 0.3, cff_y + 1.5, qbase_x + 0.3, cff_y + 2.5)
+box("M5", qbase_x - 0.3, cff_y + 1.5, cff_x + 0.5, cff_y + 2.5)
+box("TM1", cff_x + 2.0, vbias_y - 0.85, cff_x + 3.7, plate.bottom + 1.0)
+stack("M2", "TM1", cff_x + 2.0, vbias_y - 0.85, cff_x + 3.7, vbias_y + 0.85)
 
 # DECOUPLING
 cdec_y = vbias_y + 2.5
