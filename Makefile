@@ -76,7 +76,7 @@ CROSSINGS := fast_hot_low slow_cold_high
 crossings: netlist
 	@mkdir -p build/records
 	@for corner in $(CROSSINGS); do \
-	  for bench in sparam function cmloop; do \
+	  for bench in sparam function cmloop biasloop; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/records/crossings.txt; \
 	  done; \
 	done

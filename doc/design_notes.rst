@@ -1,10 +1,13 @@
 Design notes
 ============
 
-Failures met while bringing up the first circuit, each with its cause and the fix. Every figure
-is from the schematic, at the typical corner unless a corner is named. Figures from before the
-cells existed come from scratch ngspice decks of the same circuit, with the kit's models and the
-sizes of that time. Later ones come from the project's benches, run with ``signoff sim``.
+Failures met while bringing up the circuit and drawing its core, each with its cause and the
+fix. Figures are at the typical corner unless a corner is named. Up to the section on the mirror
+loop at 0.94 mA they are from the schematic; from there on, each says whether it comes from the
+schematic or from the extracted core (the matching networks always stay schematic, because
+they hold the coil models). Figures from before the cells existed come from scratch ngspice
+decks of the same circuit, with the kit's models and the sizes of that time. Later ones come from
+the project's benches, run with ``signoff sim``.
 
 Input match with a large base damper
 ------------------------------------
@@ -53,76 +56,6 @@ device at slow_cold, delivered 0.49 mA instead of 0.625 mA. Widened to 320 um at
 delivers 0.578 mA at slow_cold and 0.607 mA at typical; the function bench checks the pair
 current against eight times the measured iref, not the nominal value.
 
-Bias loop phase margin
-----------------------
-
-The biasloop bench steps the current into iref by 4 percent of the delivered reference, with a
-50 ps edge, and reads the overshoot of v(iref) past the value it settles to 100 ns later. The
-loopprobe bench breaks the same loop between Rm8 and the base of QR and combines a voltage and a
-current injection (Middlebrook). Both use the bench's PMOS reference. A step of Iset itself
-reaches the PMOS drain with a 10-90 rise of 1.8 ns, which would hide the ring, so the step is a
-current source beside the PMOS.
-
-The overshoot reads higher than a second-order loop would suggest for the same margin, for two
-reasons. The step enters at the node that carries the dominant pole (Cdec), so the response has a
-zero at the loop's second pole, and the figure includes the slow sag from self-heating after the
-step, 2 to 8 percent of the step. We therefore map phase margin to overshoot with
-measured pairs, not with a formula. Scratch copies of both benches, not kept, were run with the
-loop slowed on purpose:
-
-=======================================  ============  =========
-Change                                   Margin        Overshoot
-=======================================  ============  =========
-none, fast_cold                          49.1 degrees  64.4 %
-Cdec x 0.8, fast_cold                    46.8 degrees  75.5 %
-3 fF at the base of QR, fast_cold        44.9 degrees  82.5 %
-Cdec x 0.6, fast_cold                    44.4 degrees  90.7 %
-25 fF at the base of QR, typical         47.3 degrees  73.2 %
-25 fF at the base of QR, skew_over_hot   45.0 degrees  79.0 %
-=======================================  ============  =========
-
-We take 45 degrees as the least acceptable margin. It reads as 79 to 87 percent overshoot, and
-the bias_loop row holds the overshoot to 75 percent, which is 45.9 to 46.9 degrees on every set
-of pairs. The worst corner on the schematic is fast_cold at 64.4 percent and 49.1 degrees.
-
-With an ideal 0.625 mA source in place of the PMOS, the probe gives a low-frequency loop gain of
-22.6 to 52.6 dB and unity gain at 197 to 605 MHz, in line with the review's probe. Its phase
-margins are 45.6 degrees at fast_cold and 59.8 to 81.2 degrees elsewhere, 2 to 7 degrees below
-the review's figures. We have not found the cause. With the PMOS reference the loop gain at
-fast_cold falls from 52.6 to 39.0 dB and the margin reads 49.1 degrees.
-
-Simulator traps
----------------
-
-- ngspice 45 crashed with a segmentation fault in ``meas`` on ``vdb()`` of a complex
-  S-parameter vector. The decks take ``db()`` into a real vector first.
-- ``tran`` in a control block does not accept ``{param}`` arguments (TSTOP is read as zero), and
-  the control block cannot read ``vdd``. The decks use numbers there and measure the supply
-  voltage.
-- The circuit temperature is not visible in the control block, so the noise bench reads it from
-  a behavioural source, ``V = temper``.
-- The biasloop transient stopped with "timestep too small" on its very last time point at some
-  corners, print steps and stop times, with the Newton iteration failing in the Rm chain.
-  ``.option rshunt=1e12`` in that deck cleared all six failing cases that were tried.
-
-Runs outside CI
----------------
-
-- ``make powerup`` ramps vdd and the reference from zero over 20 ns. At typical and at
-  slow_cold the circuit reached its operating point with no stall, and 30 ns after the ramp the
-  pair current per side was 7.93 and 7.89 times iref.
-- ``make crossings`` ran sparam, function and cmloop once at fast_hot_low (ff, 1.14 V, 105 C),
-  slow_cold_high (ss, 1.26 V, -40 C) and the four lot-skew corners. Every row held. The
-  lot-skew corners have since left the target, because remneut.toml runs them in CI. The lowest
-  figures were K of 1.86 and Sdd12 of -31.1 dB at the skews, and Sdd21 of 15.6 dB and a
-  cmloop figure of -10.8 dB at fast_hot_low. The pair ratio stayed within 7.53 to 8.24.
-  Before the tone, the differential output of every function run stayed below 4 pV, and the
-  tone gain agreed with Sdd21 within 0.25 dB. A transient that starts at an exact operating
-  point needs a disturbance to show an oscillation, and the differential output cannot show a
-  common-mode one, so this evidence is weaker than K and the cmloop figure.
-- ``make loopprobe`` runs the loopprobe bench at the eight corners of remneut.toml and records
-  the output in build/records/loopprobe.txt. No row uses that bench.
-
 Isolation with mismatch at the cold lot skews
 ---------------------------------------------
 
@@ -165,3 +98,140 @@ proportion, so it still has the same current density at its 0.19 V of headroom a
 The cost is power (19.2 mW at typical, against 24 mW allowed), 0.7 dB less gain at slow_hot
 (11.74 dB) and a tighter input match at slow_hot (-8.28 dB), because the base impedance moves
 with the current.
+
+Bias loop phase margin
+----------------------
+
+The biasloop bench steps the current into iref by 4 percent of the delivered reference, with a
+50 ps edge, and reads the overshoot of v(iref) past the value it settles to 100 ns later. The
+loopprobe bench breaks the same loop at the base of QR and combines a voltage and a current
+injection (Middlebrook). Both use the bench's PMOS reference. A step of Iset itself reaches the
+PMOS drain with a 10-90 rise of 1.8 ns, which would hide the ring, so the step is a current
+source beside the PMOS.
+
+The limit was set on the loop as first built (0.625 mA a unit, no Cff), on the schematic. There
+the overshoot reads higher than a second-order loop would suggest for the same margin, because
+the step enters at the node that carries the dominant pole (Cdec) and the figure includes the
+slow sag from self-heating, 2 to 8 percent of the step. We therefore mapped phase margin to
+overshoot with measured pairs. Scratch copies of both benches, not kept, were run with the loop
+slowed on purpose:
+
+=======================================  ============  =========
+Change                                   Margin        Overshoot
+=======================================  ============  =========
+none, fast_cold                          49.1 degrees  64.4 %
+Cdec x 0.8, fast_cold                    46.8 degrees  75.5 %
+3 fF at the base of QR, fast_cold        44.9 degrees  82.5 %
+Cdec x 0.6, fast_cold                    44.4 degrees  90.7 %
+25 fF at the base of QR, typical         47.3 degrees  73.2 %
+25 fF at the base of QR, skew_over_hot   45.0 degrees  79.0 %
+=======================================  ============  =========
+
+We take 45 degrees as the least acceptable margin. It reads as 79 to 87 percent overshoot, and
+the bias_loop row holds the overshoot to 75 percent, which is 45.9 to 46.9 degrees on every set
+of pairs. With an ideal 0.625 mA source in place of the PMOS, the probe gave 45.6 degrees at
+fast_cold and 59.8 to 81.2 degrees elsewhere, 2 to 7 degrees below the review's figures. We
+have not found the cause.
+
+Mirror loop at 0.94 mA
+----------------------
+
+At 0.94 mA a unit the loop has more gain, and QR's base capacitance grows with its current, so
+the pole of Rm with that capacitance moves down. On the first extracted core the biasloop bench
+read 94.3 percent overshoot at fast_cold (66.7 percent on the schematic, where the Rm chain
+carries no wiring). We added Cff, a 5 x 5 um cap_cmim (41 fF) across Rm, which bypasses that pole
+above about 100 MHz. On the schematic at fast_cold, 3, 4 and 5 um gave 19.5, 9.5 and 6.8 percent.
+The base-current drop of Rm is a DC figure and does not change.
+
+With Cff the probe reads 97.6 to 136 degrees of margin at every corner (table below), so the
+loop is close to first order. We could not place a 45 degree case with Cff in the mapping above.
+Cutting Cdec to 4 x 4 um moved the unity-gain frequency from 1.1 to 8.8 GHz and left 97.6
+degrees (6.8 percent). Adding 100 to 400 fF at the base of QR made a pole-zero doublet whose slow
+tail read 131 to 380 percent at 90 to 71 degrees. The row therefore over-reads rather than
+under-reads in that direction. What it catches is the loop falling back to its form without Cff
+(88 to 94 percent at fast_cold on the extracted core).
+
+Loop figures from ``make loopprobe`` (schematic) beside the bias_loop figure of the landing's
+``signoff run`` (extracted core):
+
+================  ==========  ===========  ============  =========
+Corner            Loop gain   Unity gain   Margin        Overshoot
+================  ==========  ===========  ============  =========
+typical           24.0 dB     756 MHz      103.4 deg     0.89 %
+slow_cold         13.6 dB     572 MHz      111.8 deg     0.28 %
+slow_hot          4.5 dB      329 MHz      136.3 deg     0.00 %
+fast_cold         36.7 dB     1108 MHz     97.8 deg      9.40 %
+skew_under_cold   21.5 dB     750 MHz      105.2 deg     0.64 %
+skew_under_hot    11.7 dB     489 MHz      122.7 deg     0.00 %
+skew_over_cold    33.7 dB     962 MHz      97.6 deg      5.77 %
+skew_over_hot     27.9 dB     731 MHz      101.0 deg     1.48 %
+================  ==========  ===========  ============  =========
+
+The bench reference delivers 0.836 mA at slow_cold and 0.823 mA at slow_hot instead of
+0.9375 mA, because its output device has only 0.18 to 0.2 V across it at 1.14 V. The function
+bench holds the pair current to eight times the delivered current, not the nominal one.
+
+Wiring capacitance of the first drawn core
+------------------------------------------
+
+The first layout ran the base verticals about 100 um from the pair down past Cdec to ports at
+the bottom edge, between vss shields, with Rfp and Rfn at the far end. Its extraction put
+46 fF on each base and 38 fF on each collector (all capacitance to other nets, without the Cn
+couplings), against the 3 fF that the networks were tuned for. On that extraction Sdd21 fell to
+10.4 dB and Sdd11 rose to -3.1 dB at typical. We moved the pair to the input edge with the base
+ports under it, hung Rfp and Rfn below their own ports with vbias along their far ends, moved
+Cdec to the side, and removed the stacked shields. Each base now carries 16.2 fF and each
+collector 23.9 fF, with bp-bn at 1.5 fF and cp-cn at 2.9 fF (``signoff extract``, then the
+capacitors summed per pair of nets).
+
+The cross wires of the plan no longer cross. The collector vertical of each side runs beside
+the opposite base vertical, so each Cn joins its two nets with short wires on its own side of
+the axis. Cn1 and Cn2 stay mirror images, and the extracted collector-to-opposite-base coupling
+is 0.896 fF and 0.931 fF against 0.399 fF and 0.407 fF to the own base.
+
+Networks and Cn on the extracted core
+-------------------------------------
+
+The extraction still lowered both resonances by about 1.5 GHz, and it added about 0.5 fF more to
+Cn than to Cbc. Swept with ``signoff sim`` on the extracted core at slow_hot and fast_cold, the
+input network settled at Lin 590 pH with 200 fF shunt capacitors (from 675 pH and 167 fF), which
+gives Sdd11 of -10.1 dB and -10.7 dB there, and the output coil at 2 x 53 pH (from 55 pH). With
+Cn at 3.05 um a side the core was over-neutralized: 20 seeds at skew_over_cold gave -28.74 dB.
+Cn at 2.95, 2.93 and 2.92 um gave -32.42, -31.93 and -31.93 dB at skew_under_cold and -31.34,
+-32.03 and -32.57 dB at skew_over_cold, so it sits at 2.93 um (13.4 fF), the balance between the
+two skews. After the Cff change and the final floorplan the same 20 seeds give -31.75 dB and
+-31.60 dB.
+
+Simulator traps
+---------------
+
+- ngspice 45 crashed with a segmentation fault in ``meas`` on ``vdb()`` of a complex
+  S-parameter vector. The decks take ``db()`` into a real vector first.
+- ``tran`` in a control block does not accept ``{param}`` arguments (TSTOP is read as zero), and
+  the control block cannot read ``vdd``. The decks use numbers there and measure the supply
+  voltage.
+- The circuit temperature is not visible in the control block, so the noise bench reads it from
+  a behavioural source, ``V = temper``.
+- The biasloop transient stopped with "timestep too small" on its very last time point at some
+  corners, print steps and stop times, with the Newton iteration failing in the Rm chain.
+  ``.option rshunt=1e12`` in that deck cleared all six failing cases that were tried.
+
+Runs outside CI
+---------------
+
+- ``make powerup`` ramps vdd and the reference from zero over 20 ns. At typical and at
+  slow_cold the circuit reached its operating point with no stall, and 30 ns after the ramp the
+  pair current per side was 7.93 and 7.89 times iref.
+- ``make crossings`` ran sparam, function, cmloop and biasloop once on the extracted core at
+  fast_hot_low (ff, 1.14 V, 105 C) and slow_cold_high (ss, 1.26 V, -40 C). Every row held.
+  Sdd21 was 15.07 and 14.91 dB, Sdd12 -43.1 and -44.2 dB, Sdd11 -12.8 and -13.0 dB, K 11.3 and
+  13.2, the cmloop figure -10.2 and -10.7 dB, the transient gain 15.0 and 14.7 dB, the pair
+  ratio 7.96 and 7.85, and the overshoot 2.2 and 0.19 percent. The four lot-skew corners are
+  corners of remneut.toml, so CI runs them.
+- On the first schematic, the same target at the lot skews left the differential output of
+  every function run below 4 pV before the tone, and the tone gain agreed with Sdd21 within
+  0.25 dB. A transient that starts at an exact operating point needs a disturbance to show an
+  oscillation, and the differential output cannot show a common-mode one, so this evidence is
+  weaker than K and the cmloop figure.
+- ``make loopprobe`` runs the loopprobe bench at the eight corners of remneut.toml and records
+  the output in build/records/loopprobe.txt. No row uses that bench.

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases by hand on the kit's npn13G2 card, its corner and mismatch libraries and the
 sign-off tool's documentation, and reported only faults that they could show. A second reading
 of the plan added two cases (S1 and S2). The table keeps each finding, what we changed and what
-now covers it. Every figure is from the schematic: the rows from the ``signoff run`` whose
-table stands in the README, and the Cn sweeps from ``signoff sim`` runs at single corners.
+now covers it. Figures in rows R1 to S2 are from the schematic of the first landing, and the Cn
+sweeps there from ``signoff sim`` runs at single corners.
+Rows L1 to L7 come from the review of the drawn core; their figures are from the extracted core
+unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,8 @@ table stands in the README, and the Cn sweeps from ``signoff sim`` runs at singl
      - The replica fault (eight replica units) aims at gain and the model's gain. The Cn fault
        aims at isolation, and once the pair is drawn it patches the schematic and the layout
        script together.
-     - Not built yet; both faults stand in signoff/pending until their rows pass at every
-       corner.
+     - The fault cn_own_base in remneut.toml fails isolation (faults check of ``signoff run``).
+       The replica fault comes with the model and stands in signoff/pending.
    * - R8
      - Compression is worst at fast_cold, and slow bias and thermal settling would make each
        power step long.
@@ -119,8 +121,9 @@ table stands in the README, and the Cn sweeps from ``signoff sim`` runs at singl
      - Held for the plan. The core is drawn as one cell, remneut_core, by layout/remneut_core.py.
        remneut.toml gives it a layout key, so every row simulates its extraction, and
        remneut_core.toml judges its DRC, LVS and extraction.
-     - DRC, LVS and pex in ``signoff run signoff/remneut_core.toml``; every row of remneut.toml
-       on the extracted core.
+     - DRC, LVS and pex in ``signoff run signoff/remneut_core.toml``, with the planted fault
+       cn_layout_size (one Cn drawn at 3.2 um) failing LVS; every row of remneut.toml on the
+       extracted core.
    * - L1
      - Isolation with 20 mismatch seeds at the cold lot skews was -29.84 dB (skew_under_cold)
        and -29.58 dB (skew_over_cold), over the limit, because only typical and slow_cold were
@@ -128,7 +131,8 @@ table stands in the README, and the Cn sweeps from ``signoff sim`` runs at singl
      - serious
      - The current per unit rose from 0.625 mA to 0.94 mA and the load fell to 113 ohm, so the
        gain stays near 15 dB while gm rises. On the schematic the two corners gave -31.50 dB and
-       -31.57 dB (three attempts in doc/design_notes.rst).
+       -31.57 dB (three attempts in doc/design_notes.rst), and on the extracted core, with Cn
+       re-centred, -31.75 dB and -31.60 dB.
      - isolation_mismatch_skew, 20 seeds at skew_under_cold and skew_over_cold, on the
        extracted core.
    * - L2
@@ -166,6 +170,9 @@ table stands in the README, and the Cn sweeps from ``signoff sim`` runs at singl
      - spice/remneut.spice keeps 2 fF from each core port to vss, and cmloop the same on its
        common-mode nodes.
      - Every row on the extracted core.
+
+       The first drawn core put 46 fF on each base (doc/design_notes.rst), so the floorplan
+       was reworked to 16.2 fF and both networks retuned on the extraction.
    * - L7
      - The model bench reruns compression and function, about 4 CPU minutes a corner.
      - minor

@@ -16,7 +16,7 @@ CFF_SIDE = 5.0
 CDAMP_SIDE = 4.0
 
 # CURRENT DENSITY
-# Straps are sized for 1.5 times today's bias (0.94 mA a unit), with the limits of the SG13G2
+# Straps are sized for the bias of 0.94 mA a unit, with the limits of the SG13G2
 # Process Specification Rev. 1.2, section 2.15 (11 years at 105 C): Metal1 1 mA/um, Metal2 to
 # Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via from Via1 to Via4, 1.4 mA a TopVia1.
 COLLECTOR_MA = 7.5

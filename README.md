@@ -23,63 +23,92 @@ collectors hold the common-mode loop, which the neutralizing capacitors make reg
                               core (spice/remneut_core.spice): pair + feed + mirror
 ```
 
+The core is drawn as one cell by layout/remneut_core.py (7,560 um2). The pair sits at the input
+edge with the base ports under it and the collectors leaving at the top, Cn1 and Cn2 beside the
+ends of the lower row, the feed resistors below their own base ports, and Cdec to the right.
+
+![remneut_core layout](doc/figures/remneut_core.png)
+
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | rfinp, rfinn | in | differential RF input, 100 ohm |
 | rfoutp, rfoutn | out | differential RF output, 100 ohm |
-| iref | in | bias reference, 0.625 mA into the replica mirror (node vbias) |
+| iref | in | bias reference, 0.9375 mA into the replica mirror (node vbias) |
 | vdd | supply | 1.14 to 1.26 V, at the output coil's centre tap |
 | vss | supply | ground and substrate |
 
 ## Results
 
-Worst value of each row over the four locked corners and the four lot-skew corners, from the
-`signoff run signoff/remneut.toml` of the landing that carries this table. Every figure is from
-the schematic, with estimated wire loads; nothing is drawn or extracted yet.
+Worst value of each row over the four locked corners and the four lot-skew corners, from
+`signoff run signoff/remneut.toml` on the commit that adds this table, run in the development
+session. The core (pair, feed and mirror) is the extracted layout. The matching networks hold
+the coil models and are never drawn, so they stay schematic, and signoff labels every row
+"met on the schematic" for that reason. 2 fF of estimated wire load sits on each core port.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Sdd21 at 24.125 GHz | at least 10 dB | 12.39 dB | slow_hot |
-| \|Sdd12\|, 24.0 to 24.25 GHz | at most -30 dB | -31.13 dB | skew_under_cold |
-| \|Sdd12\|, 20 mismatch seeds | at most -30 dB | -39.09 dB | typical, seed 18 |
-| Noise figure at 24.125 GHz | at most 5.5 dB | 3.95 dB | slow_hot |
-| Input P1dB at 24.125 GHz | at least -23 dBm | -19.52 dBm | skew_over_cold |
-| Least K, 1 to 60 GHz | above 1 | 1.86 | skew_over_cold |
-| Common-mode return ratio at a 180 degree crossing | below 0 dB | -6.92 dB | fast_cold |
-| Sdd11, 24.0 to 24.25 GHz | at most -8 dB | -9.59 dB | slow_hot |
-| Power with the reference branch | at most 24 mW | 13.04 mW | typical |
-| Transient gain, typical | at least 10 dB | 15.69 dB | typical |
-| Transient gain, every corner | at least 10 dB | 12.14 dB | slow_hot |
+| Sdd21 at 24.125 GHz | at least 10 dB | 11.64 dB | slow_hot |
+| \|Sdd12\|, 24.0 to 24.25 GHz | at most -30 dB | -33.08 dB | skew_under_cold |
+| \|Sdd12\|, 20 mismatch seeds, typical and slow_cold | at most -30 dB | -40.13 dB | slow_cold, seed 9 |
+| \|Sdd12\|, 20 mismatch seeds, cold lot skews | at most -30 dB | -31.60 dB | skew_over_cold, seed 17 |
+| Noise figure at 24.125 GHz | at most 5.5 dB | 4.26 dB | slow_hot |
+| Input P1dB at 24.125 GHz | at least -23 dBm | -18.25 dBm | skew_over_cold |
+| Least K, 1 to 60 GHz | above 1 | 3.00 | skew_over_cold |
+| Common-mode return ratio at a 180 degree crossing | below 0 dB | -6.42 dB | fast_cold |
+| Sdd11, 24.0 to 24.25 GHz | at most -8 dB | -10.12 dB | slow_hot |
+| Power with the reference branch | at most 24 mW | 19.23 mW | typical |
+| Transient gain, typical | at least 10 dB | 15.02 dB | typical |
+| Transient gain, every corner | at least 10 dB | 11.39 dB | slow_hot |
+| Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.40 % | fast_cold |
 | Model gain error | at most 0.5 dB | not measured | the model is not built yet |
-| Noise figure, stretch | at most 4.5 dB | 3.95 dB | slow_hot |
+| Noise figure, stretch | at most 4.5 dB | 4.26 dB | slow_hot |
 | Model IIP3, stretch | at least -10 dBm | not measured | the model is not built yet |
 
-At the four locked corners alone the worst isolation is -40.35 dB (slow_hot) and the least K is
-8.95 (fast_cold). The lot-skew corners set those rows.
+At the four locked corners alone the worst isolation is -41.38 dB (slow_hot) and the least K is
+12.37 (fast_cold).
+
+`signoff run signoff/remneut_core.toml` judges the core alone: zero DRC errors, an LVS match,
+its extraction, and its differential reverse transfer between 50 ohm ports at the bases and
+collectors (core_isolation, at most -30 dB; -45.4 dB at typical from `signoff sim` on the
+extracted core). Extracted wiring puts 16.2 fF on each base and 23.9 fF on each collector,
+0.40 fF from each collector to its own base and 0.90 to 0.93 fF to the opposite base, beside
+Cn of 13.4 fF.
 
 ## Use
 
     make          # netlists, then the main benches at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
+    make gds      # build/gds/remneut_core.gds from layout/remneut_core.py
     make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
+    make figures  # doc/figures/remneut_core.png from the GDS
 
 `make loopprobe` runs the double-injection probe of the bias loop at every corner and records
 it in build/records, outside CI. The bias_loop row in remneut.toml judges the step bench that it
 is set against.
 
+`make crossings` runs sparam, function, cmloop and biasloop on the extracted core at the two
+supply and temperature crossings that the configuration has no corner for (fast and hot at
+1.14 V, slow and cold at 1.26 V), outside CI.
+
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
 current.
+
+## Open items
+
+signoff/pending lists what is not built yet: the real-number model with its gain-agreement
+row and IIP3 record, the datasheet, and the planted replica fault that comes with the model.
+Every other row of remneut.toml and remneut_core.toml is met.
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
   signoff/pending.
-- ngspice 45 with the kit's OSDI models, xschem 3.4, and the IHP SG13G2 kit under PDK_ROOT
-  (/opt/pdk).
+- ngspice 45 with the kit's OSDI models, xschem 3.4, KLayout 0.30 with the kit's PCells, and
+  the IHP SG13G2 kit under PDK_ROOT (/opt/pdk).
 - The KLayout Python module (klayout.db) under PYTHON_EXE, for layout/rules.py and its tests.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
@@ -90,7 +119,8 @@ current.
 |---|---|
 | cells/ | xschem leaf cells, the coil symbols, the script that types out the schematics, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
+| layout/ | remneut_core.py (the core's layout), plot.py (its picture), rules.py (LU.b and wide-metal spacing) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts |
-| signoff/ | remneut.toml, the locked remneut.limits.toml, pending |
-| tests/ | tcltest unit tests; cases/ holds their own inputs |
-| doc/ | design_review.rst, design_notes.rst |
+| signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, pending |
+| tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
+| doc/ | design_review.rst, design_notes.rst, figures/ |
