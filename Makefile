@@ -7,7 +7,7 @@ CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function cmloop compression
+BENCHES := sparam noise function cmloop compression biasloop
 
 .PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe clean
 

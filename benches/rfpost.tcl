@@ -242,6 +242,24 @@ proc rfpost::cycleWindow {f0 tStart tStop} {
     list [expr {$tStop - $cycles * $period}] $tStop $cycles
 }
 
+# Samples strictly inside the window, with both ends interpolated
+proc rfpost::windowSamples {times values start stop} {
+    set ts [list $start]
+    set xs [list [interpolate $times $values $start]]
+    set i [expr {[bracket $times $start] + 1}]
+    set count [llength $times]
+    while {$i < $count && [lindex $times $i] < $stop} {
+        if {[lindex $times $i] > $start} {
+            lappend ts [lindex $times $i]
+            lappend xs [lindex $values $i]
+        }
+        incr i
+    }
+    lappend ts $stop
+    lappend xs [interpolate $times $values $stop]
+    list $ts $xs
+}
+
 proc rfpost::toneAmplitude {times values f0 tStart tStop} {
     variable pi
     variable minimumStepsPerCycle
@@ -263,19 +281,7 @@ proc rfpost::toneAmplitude {times values f0 tStart tStop} {
             $start $stop $first $last]
     }
 
-    set ts [list $start]
-    set xs [list [interpolate $times $values $start]]
-    set i [expr {[bracket $times $start] + 1}]
-    set count [llength $times]
-    while {$i < $count && [lindex $times $i] < $stop} {
-        if {[lindex $times $i] > $start} {
-            lappend ts [lindex $times $i]
-            lappend xs [lindex $values $i]
-        }
-        incr i
-    }
-    lappend ts $stop
-    lappend xs [interpolate $times $values $stop]
+    lassign [windowSamples $times $values $start $stop] ts xs
 
     set period [expr {1.0 / $f0}]
     set limit [expr {$period / $minimumStepsPerCycle}]
@@ -533,19 +539,7 @@ proc rfpost::windowStats {times values start stop} {
         fail [format "window %.6g s to %.6g s does not lie inside the record %.6g s to %.6g s" \
             $start $stop $first $last]
     }
-    set ts [list $start]
-    set xs [list [interpolate $times $values $start]]
-    set i [expr {[bracket $times $start] + 1}]
-    set count [llength $times]
-    while {$i < $count && [lindex $times $i] < $stop} {
-        if {[lindex $times $i] > $start} {
-            lappend ts [lindex $times $i]
-            lappend xs [lindex $values $i]
-        }
-        incr i
-    }
-    lappend ts $stop
-    lappend xs [interpolate $times $values $stop]
+    lassign [windowSamples $times $values $start $stop] ts xs
     if {[llength $ts] < 4} {
         fail [format "window %.6g s to %.6g s holds fewer than two samples" $start $stop]
     }

@@ -189,6 +189,24 @@ the opposite base vertical, so each Cn joins its two nets with short wires on it
 the axis. Cn1 and Cn2 stay mirror images, and the extracted collector-to-opposite-base coupling
 is 0.896 fF and 0.931 fF against 0.399 fF and 0.407 fF to the own base.
 
+Rfp and Rfn are no longer side by side. Each hangs below its own base port, 50 um from the
+other, in the same orientation, and the Rm chain sits beside Rfp. A short wire from each Rf to
+its base mattered more than the closer match, because every femtofarad there detunes the input.
+bp and bn to vss still differ by 0.18 fF, and we did not find the source (a mirrored GDS
+extracts to the same figures, so the extractor is not the cause).
+
+Own rule checks against the kit's deck
+--------------------------------------
+
+layout/rules.py measures LU.b and the wide-metal spacing rules as the specification words
+them. On test layouts, the kit's KLayout deck gave no M1.e for two 0.5 um Metal1 lines 0.2 um
+apart, and only M2.b for the same pair in Metal2, so it misses the wide-line rules when both
+lines are wide. Its LU.b flags an N+ shape only when all of it lies beyond 20 um, where the rule
+covers every part. Our script turns off KLayout's shielding for the spacing and grows the ties
+by 20 um for LU.b, and its tests hold both cases. On the core it finds no violation: the largest
+distance from N+ to a tie is 2.1 um, at the collector strips of the npn13G2 units. The finding
+stays listed in signoff/pending as a tool row.
+
 Networks and Cn on the extracted core
 -------------------------------------
 
