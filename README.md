@@ -71,8 +71,9 @@ At the four locked corners alone the worst isolation is -41.38 dB (slow_hot) and
 
 `signoff run signoff/remneut_core.toml` judges the core alone: zero DRC errors, an LVS match,
 its extraction, and its differential reverse transfer between 50 ohm ports at the bases and
-collectors (core_isolation, at most -30 dB; -45.4 dB at typical from `signoff sim` on the
-extracted core). Extracted wiring puts 16.2 fF on each base and 23.9 fF on each collector,
+collectors (core_isolation, at most -30 dB; from -45.02 dB at fast_cold to -38.91 dB at
+slow_hot on the extracted core, in the same session's run). The extraction holds 119.3 fF of
+wiring capacitance in all. It puts 16.2 fF on each base and 23.9 fF on each collector,
 0.40 fF from each collector to its own base and 0.90 to 0.93 fF to the opposite base, beside
 Cn of 13.4 fF.
 
