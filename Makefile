@@ -65,7 +65,7 @@ check: test netlist gds rules
 	echo "== pending"; cat signoff/pending; exit $$status
 
 # POWER-UP RAMP, OUTSIDE CI
-powerup: netlist
+powerup: netlist gds
 	@mkdir -p build/records
 	signoff sim $(CONFIG) powerup --corner typical 2>&1 | tee build/records/powerup_typical.txt
 	signoff sim $(CONFIG) powerup --corner slow_cold 2>&1 | tee build/records/powerup_slow_cold.txt
@@ -73,7 +73,7 @@ powerup: netlist
 # CROSSINGS, OUTSIDE CI
 # The lot-skew corners are corners of remneut.toml, so CI already runs them.
 CROSSINGS := fast_hot_low slow_cold_high
-crossings: netlist
+crossings: netlist gds
 	@mkdir -p build/records
 	@for corner in $(CROSSINGS); do \
 	  for bench in sparam function cmloop biasloop; do \
