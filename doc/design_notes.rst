@@ -239,7 +239,8 @@ Runs outside CI
 
 - ``make powerup`` ramps vdd and the reference from zero over 20 ns. At typical and at
   slow_cold the circuit reached its operating point with no stall, and 30 ns after the ramp the
-  pair current per side was 7.93 and 7.89 times iref.
+  pair current per side was 7.93 and 7.89 times iref on the first schematic. On the extracted
+  core at 0.94 mA, with Cff, it was 7.87 and 7.84 times iref.
 - ``make crossings`` ran sparam, function, cmloop and biasloop once on the extracted core at
   fast_hot_low (ff, 1.14 V, 105 C) and slow_cold_high (ss, 1.26 V, -40 C). Every row held.
   Sdd21 was 15.07 and 14.91 dB, Sdd12 -43.1 and -44.2 dB, Sdd11 -12.8 and -13.0 dB, K 11.3 and
