@@ -447,7 +447,8 @@ proc rfpost::distanceToOddMultiple {phase} {
     expr {abs($phase - $nearest)}
 }
 
-proc rfpost::loopFigure {frequencies res ims} {
+# Unwrapped phase in degrees and level in dB of a complex response on a rising frequency grid
+proc rfpost::polarResponse {frequencies res ims name} {
     if {[llength $frequencies] < 2} {
         fail "fewer than two frequency points"
     }
@@ -455,8 +456,13 @@ proc rfpost::loopFigure {frequencies res ims} {
     set phases [unwrapDegrees $res $ims]
     set levels {}
     foreach re $res im $ims f $frequencies {
-        lappend levels [db20 [expr {hypot($re, $im)}] "|RR| at $f Hz"]
+        lappend levels [db20 [expr {hypot($re, $im)}] "$name at $f Hz"]
     }
+    list $phases $levels
+}
+
+proc rfpost::loopFigure {frequencies res ims} {
+    lassign [polarResponse $frequencies $res $ims |RR|] phases levels
 
     set crossings {}
     if {[distanceToOddMultiple [lindex $phases 0]] == 0.0} {
@@ -627,15 +633,7 @@ proc rfpost::middlebrook {vrm vbase iprobe} {
 
 # Every 0 dB crossing counts, and the one with the least margin is returned.
 proc rfpost::phaseMargin {frequencies res ims} {
-    if {[llength $frequencies] < 2} {
-        fail "fewer than two frequency points"
-    }
-    checkRising $frequencies "frequency" 1
-    set phases [unwrapDegrees $res $ims]
-    set levels {}
-    foreach re $res im $ims f $frequencies {
-        lappend levels [db20 [expr {hypot($re, $im)}] "|T| at $f Hz"]
-    }
+    lassign [polarResponse $frequencies $res $ims |T|] phases levels
     set phase0 [lindex $phases 0]
     if {abs($phase0) > 45.0} {
         fail [format "loop gain phase %.1f degrees at %.4g Hz is far from 0: positive feedback or a reversed probe" \
