@@ -1,11 +1,7 @@
 remneut core alone: differential reverse transfer between 50 ohm ports at bases and collectors
 .include ../spice/remneut_core.spice
-.include reference.spice
+.include supplies.spice
 
-* SUPPLY AND REFERENCE
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference iref vddref 0 bench_reference
 Xcore bp bn cp cn iref 0 remneut_core
 
 * BIAS TEES

@@ -1,5 +1,5 @@
 remneut bias loop probe: double injection at the base of QR
-.include reference.spice
+.include supplies.spice
 
 * The probed copy of the core is no cell of the configuration, so its leaf netlists come in
 * here, from make netlist.
@@ -40,11 +40,7 @@ Cwire_cp cp vss 2f
 Cwire_cn cn vss 2f
 .ends probe_top
 
-* SUPPLIES AND REFERENCE
-Vdd vdd 0 dc {vdd}
-Vddref vddref 0 dc {vdd}
-Xreference irefsrc vddref 0 bench_reference
-Vref irefsrc iref dc 0
+* PROBED AMPLIFIER
 Xdut rfinp rfinn rfoutp rfoutn iref vdd rm base 0 probe_top
 
 * SOURCE AND LOAD

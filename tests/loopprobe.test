@@ -259,6 +259,15 @@ test loopprobe-10 {the probed core matches remneut_core but for its mirror} -bod
     list [expr {$coreRest eq $copyRest}] [llength $coreRest] [llength $copy]
 } -result {1 2 3}
 
+test loopprobe-11 {the probed top matches remneut but for its core} -body {
+    set root [file dirname $testsDir]
+    set top [subcktLines [file join $root spice remneut.spice] remneut]
+    set copy [subcktLines [file join $benchesDir loopprobe.spice] probe_top]
+    set topRest [lsearch -all -inline -not -glob $top "Xcore *"]
+    set copyRest [lsearch -all -inline -not -glob $copy "Xcore *"]
+    list [expr {$topRest eq $copyRest}] [llength $topRest] [llength $copy]
+} -result {1 6 7}
+
 # CLEANUP
 file delete -force $scratch
 if {[info exists savedSignoffDir]} {
