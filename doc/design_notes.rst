@@ -233,6 +233,9 @@ Simulator traps
 - The biasloop transient stopped with "timestep too small" on its very last time point at some
   corners, print steps and stop times, with the Newton iteration failing in the Rm chain.
   ``.option rshunt=1e12`` in that deck cleared all six failing cases that were tried.
+- Once remneut_core became the configuration's one drawn cell, signoff no longer supplied
+  remneut_pair and remneut_feed to decks that instantiate them directly, and the loopprobe deck
+  stopped with "unknown subckt". That deck now includes the two leaf netlists from build/netlist.
 
 Runs outside CI
 ---------------
