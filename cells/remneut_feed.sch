@@ -4,43 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -300 -320 0 0 0.3 0.3 {}
-T {Rfp, Rfn 0.5 x 10 um, 5.2 kohm: base
-current drop of 8 mV, bias time
-constant near 1 ns with the base
-capacitance} -300 -240 0 0 0.3 0.3 {}
-T {Cdec 36 x 36 um, 1.95 pF: holds
-vbias at RF, so Rf loads both modes
-alike} 160 -240 0 0 0.3 0.3 {}
-T {Cdp, Cdn base common-mode damper:
-4 x 4 um (24.6 fF) each, small
-enough to keep the differential
-input match low-Q} 540 60 0 0 0.3 0.3 {}
-T {Rd 2 x 0.8 um, 138 ohm: near the reactance
-of the two damper caps in parallel around
-20 GHz} 100 290 0 0 0.3 0.3 {}
-N -120 -100 0 -100 {lab=vbias}
-N 0 -100 200 -100 {lab=vbias}
-N 200 -100 400 -100 {lab=vbias}
-N 0 -100 0 -70 {lab=vbias}
-N 200 -100 200 -70 {lab=vbias}
-N 400 -100 400 -70 {lab=vbias}
-N 0 -10 0 30 {lab=bp}
-N 0 30 0 60 {lab=bp}
-N 0 30 -60 30 {lab=bp}
-N 400 -10 400 30 {lab=bn}
-N 400 30 400 60 {lab=bn}
-N 400 30 460 30 {lab=bn}
-N 0 120 0 160 {lab=damp}
-N 0 160 200 160 {lab=damp}
-N 200 160 400 160 {lab=damp}
-N 400 160 400 120 {lab=damp}
-N 200 160 200 190 {lab=damp}
-C {ipin.sym} -120 -100 0 0 {name=p1 lab=vbias}
-C {opin.sym} -60 30 2 0 {name=p2 lab=bp}
-C {opin.sym} 460 30 0 0 {name=p3 lab=bn}
-C {iopin.sym} -120 400 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -40 0 1 {name=Rfp
+T {Rfp, Rfn 0.5 x 10 um, 5.2 kohm.
+The base current drops 8 mV across
+each, and with the base capacitance
+the bias time constant is near 1 ns.} -260 20 0 0 0.3 0.3 {}
+T {Cdec 36 x 36 um, 1.95 pF.
+It holds vbias at RF, so Rf
+loads both modes alike.} -260 290 0 0 0.3 0.3 {}
+T {Cdp, Cdn 4 x 4 um, 24.6 fF each.
+The base common-mode damper is kept
+small so that the differential input
+match stays low-Q.} 900 80 0 0 0.3 0.3 {}
+T {Rd 2 x 0.8 um, 138 ohm, near the
+reactance of the two damper caps in
+parallel around 20 GHz.} 960 290 0 0 0.3 0.3 {}
+N -200 200 0 200 {lab=vbias}
+N 0 200 200 200 {lab=vbias}
+N 200 130 200 200 {lab=vbias}
+N 200 200 200 270 {lab=vbias}
+N 200 0 200 70 {lab=bp}
+N 200 0 880 0 {lab=bp}
+N 880 0 1300 0 {lab=bp}
+N 200 330 200 400 {lab=bn}
+N 200 400 880 400 {lab=bn}
+N 880 400 1300 400 {lab=bn}
+N 880 60 880 200 {lab=damp}
+N 880 200 880 340 {lab=damp}
+N 880 200 940 200 {lab=damp}
+N 940 200 1000 200 {lab=damp}
+N 0 260 0 560 {lab=vss}
+N -200 560 0 560 {lab=vss}
+C {ipin.sym} -200 200 0 0 {name=p1 lab=vbias}
+C {opin.sym} 1300 0 0 0 {name=p2 lab=bp}
+C {opin.sym} 1300 400 0 0 {name=p3 lab=bn}
+C {iopin.sym} -200 560 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 100 2 1 {name=Rfp
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -48,7 +46,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 400 -40 0 0 {name=Rfn
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=Rfn
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -56,25 +54,25 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/cap_cmim.sym} 200 -40 0 0 {name=Cdec
+C {sg13g2_pr/cap_cmim.sym} 0 230 0 0 {name=Cdec
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 0 90 0 0 {name=Cdp
+C {sg13g2_pr/cap_cmim.sym} 880 30 0 0 {name=Cdp
 model=cap_cmim
 w=4e-6
 l=4e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 90 0 0 {name=Cdn
+C {sg13g2_pr/cap_cmim.sym} 880 370 2 0 {name=Cdn
 model=cap_cmim
 w=4e-6
 l=4e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=Rd
+C {sg13g2_pr/rppd.sym} 1000 230 0 0 {name=Rd
 w=2e-6
 l=0.8e-6
 model=rppd
@@ -82,6 +80,5 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 200 -10 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 160 0 0 {name=l2 sig_type=std_logic lab=damp}
-C {lab_pin.sym} 200 250 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 940 200 0 0 {name=l1 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 1000 260 0 0 {name=l2 sig_type=std_logic lab=vss}

@@ -4,42 +4,49 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/draw_schematics.tcl; edit the script, not this file.} -620 -240 0 0 0.3 0.3 {}
-T {QR: one unit of the pair, same Vbe
-at 1/8 of a side's current} -420 380 0 0 0.3 0.3 {}
-T {Rm1..Rm8: Rm = 8 Rf as eight Rf
-segments in series, same
-base-current drop as Rf carries
-for eight units} -340 60 0 0 0.3 0.3 {}
-T {Cff 5 x 5 um, 41 fF across Rm:
-bypasses the pole of Rm with the
-base of QR, which left the
-mirror loop 94 % overshoot at
-fast_cold on the extracted core} -620 -60 0 0 0.3 0.3 {}
-N -120 -160 0 -160 {lab=vbias}
-N 0 -160 0 -90 {lab=vbias}
-N 0 -30 0 10 {lab=m1}
-N 0 70 0 110 {lab=m2}
-N 0 170 0 210 {lab=m3}
-N 0 270 0 310 {lab=m4}
-N 0 370 0 410 {lab=m5}
-N 0 470 0 510 {lab=m6}
-N 0 570 0 610 {lab=m7}
-N -280 270 -280 250 {lab=vbias}
-N -280 300 -280 330 {lab=vss}
-C {ipin.sym} -120 -160 0 0 {name=p1 lab=vbias}
-C {iopin.sym} -120 560 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -300 300 0 0 {name=QR
+T {QR is one unit of the pair, so it has
+the same Vbe at 1/8 of a side's current.} 300 600 0 0 0.3 0.3 {}
+T {Rm1..Rm8 are eight Rf segments in series
+(Rm = 8 Rf). The base current of QR drops as
+much across Rm as that of eight units across Rf.} 240 -40 0 0 0.3 0.3 {}
+T {Cff 5 x 5 um, 41 fF across Rm. It bypasses
+the pole of Rm with the base of QR, which
+left the mirror loop 94 % overshoot at
+fast_cold on the extracted core.} 240 300 0 0 0.3 0.3 {}
+N -500 -100 0 -100 {lab=vbias}
+N 0 -100 150 -100 {lab=vbias}
+N 150 -100 720 -100 {lab=vbias}
+N 720 -100 720 690 {lab=vbias}
+N 0 -100 0 -70 {lab=vbias}
+N 0 -10 0 30 {lab=m1}
+N 0 90 0 130 {lab=m2}
+N 0 190 0 230 {lab=m3}
+N 0 290 0 330 {lab=m4}
+N 0 390 0 430 {lab=m5}
+N 0 490 0 530 {lab=m6}
+N 0 590 0 630 {lab=m7}
+N 0 690 0 720 {lab=base}
+N 150 -100 150 300 {lab=vbias}
+N 150 360 150 720 {lab=base}
+N 0 720 150 720 {lab=base}
+N 150 720 400 720 {lab=base}
+N 400 720 680 720 {lab=base}
+N 720 720 720 750 {lab=vss}
+N 720 750 720 840 {lab=vss}
+N -500 840 720 840 {lab=vss}
+C {ipin.sym} -500 -100 0 0 {name=p1 lab=vbias}
+C {iopin.sym} -500 840 0 0 {name=p2 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 720 0 0 {name=QR
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {sg13g2_pr/cap_cmim.sym} -440 60 0 0 {name=Cff
+C {sg13g2_pr/cap_cmim.sym} 150 330 0 0 {name=Cff
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=Rm1
+C {sg13g2_pr/rppd.sym} 0 -40 0 1 {name=Rm1
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -47,7 +54,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=Rm2
+C {sg13g2_pr/rppd.sym} 0 60 0 1 {name=Rm2
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -55,7 +62,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=Rm3
+C {sg13g2_pr/rppd.sym} 0 160 0 1 {name=Rm3
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -63,7 +70,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=Rm4
+C {sg13g2_pr/rppd.sym} 0 260 0 1 {name=Rm4
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -71,7 +78,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=Rm5
+C {sg13g2_pr/rppd.sym} 0 360 0 1 {name=Rm5
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -79,7 +86,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=Rm6
+C {sg13g2_pr/rppd.sym} 0 460 0 1 {name=Rm6
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -87,7 +94,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=Rm7
+C {sg13g2_pr/rppd.sym} 0 560 0 1 {name=Rm7
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -95,7 +102,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=Rm8
+C {sg13g2_pr/rppd.sym} 0 660 0 1 {name=Rm8
 w=0.5e-6
 l=10e-6
 model=rppd
@@ -103,16 +110,11 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 0 70 0 0 {name=l2 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 0 270 0 0 {name=l4 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 0 370 0 0 {name=l5 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 0 470 0 0 {name=l6 sig_type=std_logic lab=m6}
-C {lab_pin.sym} 0 570 0 0 {name=l7 sig_type=std_logic lab=m7}
-C {lab_pin.sym} 0 670 0 0 {name=l8 sig_type=std_logic lab=base}
-C {lab_pin.sym} -440 30 0 0 {name=l9 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} -440 90 0 0 {name=l10 sig_type=std_logic lab=base}
-C {lab_pin.sym} -320 300 0 0 {name=l11 sig_type=std_logic lab=base}
-C {lab_pin.sym} -280 250 0 1 {name=l12 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} -280 330 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -10 0 1 {name=l1 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 0 90 0 1 {name=l2 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 0 190 0 1 {name=l3 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 0 290 0 1 {name=l4 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 0 390 0 1 {name=l5 sig_type=std_logic lab=m5}
+C {lab_pin.sym} 0 490 0 1 {name=l6 sig_type=std_logic lab=m6}
+C {lab_pin.sym} 0 590 0 1 {name=l7 sig_type=std_logic lab=m7}
+C {lab_wire.sym} 400 720 0 0 {name=l8 sig_type=std_logic lab=base}

@@ -139,9 +139,9 @@ unless they say schematic.
      - A replica or Cn fault patched in the schematic alone leaves the drawn GDS, and so the
        simulated netlist, unchanged.
      - serious
-     - A circuit fault on a drawn device patches cells/draw_schematics.tcl, the typed-out
-       schematic and layout/remneut_core.py together, and its build rebuilds the netlists and
-       the GDS.
+     - A circuit fault on a drawn device patches its schematic and layout/remneut_core.py
+       together (for the pair, cells/draw_schematics.tcl and the typed-out sheet), and its
+       build rebuilds the netlists and the GDS.
      - The fault cn_own_base in remneut.toml. The replica fault comes with the model.
    * - L3
      - No model figure can catch a circuit fault, because the model's gain follows the same
