@@ -13,7 +13,8 @@ BENCHES := sparam noise function cmloop compression biasloop
 
 all: typical
 
-# The schematics are typed out by cells/draw_schematics.tcl; tests/schematics.test holds them equal.
+# The pair is typed out by cells/draw_schematics.tcl, and tests/schematics.test holds it equal.
+# The other cells are drawn in xschem.
 schematics:
 	tclsh cells/draw_schematics.tcl cells
 
@@ -38,13 +39,18 @@ doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
 	$(KLAYOUT) -r $< -rd input=build/gds/remneut_core.gds -rd output=$@
 
 # TYPICAL CORNER
+# One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
+# a shared or small machine.
+TYPICAL_JOBS ?= $(words $(BENCHES))
 typical: netlist gds
 	@mkdir -p build/typical
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner typical > build/typical/$$bench.txt 2>&1 || exit 1; \
-	  grep -E '^'$$bench' typical:' build/typical/$$bench.txt || { cat build/typical/$$bench.txt; exit 1; }; \
-	done
-	@echo; echo "Results at typical, extracted core:"; cat build/typical/*.txt | grep '^row ' | sort -u
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(TYPICAL_JOBS) > build/typical/benches.txt 2>&1 || status=1; \
+	for bench in $(BENCHES); do \
+	  grep -E "^$$bench typical:" build/typical/benches.txt || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then cat build/typical/benches.txt; exit 1; fi
+	@echo; echo "Results at typical, extracted core:"; grep '^row ' build/typical/benches.txt | sort -u
 
 # UNIT TESTS
 test:

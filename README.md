@@ -79,11 +79,19 @@ Cn of 13.4 fF.
 
 ## Use
 
-    make          # netlists, then the main benches at the typical corner and the results table
+    make          # netlists, then the main benches side by side at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
     make gds      # build/gds/remneut_core.gds from layout/remneut_core.py
     make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
     make figures  # doc/figures/remneut_core.png from the GDS
+
+`make` runs every bench in BENCHES through one `signoff sim` call, as many at a time as there
+are benches. `make TYPICAL_JOBS=2` holds it to two simulations at once.
+
+The feed, the mirror and the two matching networks are drawn and edited in xschem. The pair is
+typed out by cells/draw_schematics.tcl (`make schematics`), since its sixteen units are regular.
+cells/remneut.sym places the whole amplifier in a receiver schematic, with its ports in the
+order of spice/remneut.spice.
 
 `make loopprobe` runs the double-injection probe of the bias loop at every corner and records
 it in build/records, outside CI. The bias_loop row in remneut.toml judges the step bench that it
@@ -118,7 +126,7 @@ Every other row of remneut.toml and remneut_core.toml is met.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, the coil symbols, the script that types out the schematics, the netlisting script |
+| cells/ | xschem leaf cells, the coil symbols, the symbol of remneut, the script that types out the pair, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
 | layout/ | remneut_core.py (the core's layout), plot.py (its picture), rules.py (LU.b and wide-metal spacing) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts |
