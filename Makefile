@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners plots clean
 
 all: typical
 
@@ -31,7 +31,7 @@ build/gds/remneut_core.gds: layout/remneut_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd output=$@
 
-figures: doc/figures/remneut_core.png
+figures: doc/figures/remneut_core.png plots
 
 doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
 	@mkdir -p $(@D)
@@ -90,6 +90,40 @@ loopprobe: netlist
 	  signoff sim $(CONFIG) loopprobe --corner $$corner --schematic 2>&1 | tee -a build/records/loopprobe.txt; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+
+# TOUCHSTONE FILES, OUTSIDE CI
+JOBS ?= 2
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
+
+touchstone: netlist gds
+	@mkdir -p build/touchstone
+	signoff sim $(CONFIG) touchstone --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/touchstone
+	@for corner in $(CORNERS); do \
+	  cp build/signoff/touchstone/spec/touchstone/$$corner/remneut.s4p build/touchstone/remneut_$$corner.s4p || exit 1; \
+	done
+
+# MISMATCH SPREAD, OUTSIDE CI
+# --samples replaces the 20 samples of the isolation rows, and the run is timed for the record.
+MISMATCH_SAMPLES := 200
+mismatch: netlist gds
+	@mkdir -p build/records
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) sparam --corner typical,slow_cold --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	  --out build/signoff/mismatch > build/records/mismatch_sim.txt 2>&1 || { tail -20 build/records/mismatch_sim.txt; exit 1; }; \
+	seconds=$$(( $$(date +%s) - start )); \
+	tclsh benches/mismatch.tcl build/signoff/mismatch $(MISMATCH_SAMPLES) typical slow_cold > build/records/mismatch.txt || exit 1; \
+	printf '\nsignoff sim took %d s of wall time with -j %s.\n' $$seconds $(JOBS) >> build/records/mismatch.txt
+	@cat build/records/mismatch.txt
+
+# DATASHEET PLOTS, OUTSIDE CI
+compression-corners: netlist gds
+	signoff sim $(CONFIG) compression --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/compression
+
+plots: touchstone compression-corners
+	tclsh doc/figures/datasheet.tcl build/touchstone build/signoff/compression/spec/compression build/plots $(CORNERS)
 
 clean:
 	rm -rf build

@@ -77,13 +77,36 @@ wiring capacitance in all. It puts 16.2 fF on each base and 23.9 fF on each coll
 0.40 fF from each collector to its own base and 0.90 to 0.93 fF to the opposite base, beside
 Cn of 13.4 fF.
 
+### Mismatch spread
+
+`make mismatch` takes 200 fixed seeds in place of the row's 20 at the two corners of
+isolation_mismatch, on the extracted core. In the development session it gave the figures
+below in 87 s of wall time at -j 2. No sample came near the limit.
+
+| Corner | Worst \|Sdd12\| | Seed | Mean | Sigma | Samples above -30 dB |
+|---|---|---|---|---|---|
+| typical | -38.02 dB | 33 | -43.76 dB | 1.71 dB | 0 of 200 |
+| slow_cold | -37.70 dB | 33 | -42.95 dB | 1.39 dB | 0 of 200 |
+
+### Plots
+
+The plots show every corner of remneut.toml, the four locked corners as solid lines and the lot
+skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit as a black dashed line. The S-parameters
+come from the Touchstone files of `make touchstone` (extracted core), and the gain from the
+compression bench, with each corner's input P1dB circled.
+
+![Sdd21](doc/figures/sdd21.png)
+![Sdd12](doc/figures/sdd12.png)
+![Sdd11](doc/figures/sdd11.png)
+![Gain compression](doc/figures/compression.png)
+
 ## Use
 
     make          # netlists, then the main benches at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
     make gds      # build/gds/remneut_core.gds from layout/remneut_core.py
     make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
-    make figures  # doc/figures/remneut_core.png from the GDS
+    make figures  # doc/figures/remneut_core.png from the GDS, then make plots
 
 `make loopprobe` runs the double-injection probe of the bias loop at every corner and records
 it in build/records, outside CI. The bias_loop row in remneut.toml judges the step bench that it
@@ -96,6 +119,22 @@ supply and temperature crossings that the configuration has no corner for (fast 
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
 current.
+
+`make touchstone` writes build/touchstone/remneut_CORNER.s4p for every corner of remneut.toml,
+outside CI. Each is a Touchstone 1.1 file of the four 50 ohm ports rfinp, rfinn, rfoutp and
+rfoutn (ports 1 to 4), from 1 to 60 GHz in steps of 125 MHz, in GHz and real and imaginary
+parts. The touchstone bench reads each file back and prints Sdd21, Sdd12 and Sdd11, which must
+equal the figures of the sparam bench at the same corner.
+
+`make mismatch` writes build/records/mismatch.txt, the spread of |Sdd12| over 200 samples
+(worst with its seed, mean, sigma and the count above -30 dB), with the run's wall time.
+signoff's own output of the run goes to build/records/mismatch_sim.txt.
+
+`make plots` runs the touchstone bench and the compression bench at every corner (about 10
+minutes at the default JOBS=2) and then doc/figures/datasheet.tcl, which computes the
+mixed-mode curves from the Touchstone files, reads the compression steps from each run's
+post.log and calls gnuplot (Debian's gnuplot-nox) with doc/figures/datasheet.gp. The data for
+gnuplot stays in build/plots.
 
 ## Open items
 
@@ -113,6 +152,8 @@ Every other row of remneut.toml and remneut_core.toml is met.
 - The KLayout Python module (klayout.db) under PYTHON_EXE, for layout/rules.py and its tests.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
+- gnuplot with the pngcairo terminal (Debian's gnuplot-nox) for `make plots` only, which CI
+  does not run.
 
 ## Layout of the project
 
