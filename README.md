@@ -91,9 +91,9 @@ below in 87 s of wall time at -j 2. No sample came near the limit.
 ### Plots
 
 The plots show every corner of remneut.toml, the four locked corners as solid lines and the lot
-skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit as a black dashed line. The S-parameters
-come from the Touchstone files of `make touchstone` (extracted core), and the gain from the
-compression bench, with each corner's input P1dB circled.
+skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit as a black dashed line.
+The S-parameters come from the Touchstone files of `make touchstone` (extracted core), and the
+gain from the compression bench, with each corner's input P1dB circled.
 
 ![Sdd21](doc/figures/sdd21.png)
 ![Sdd12](doc/figures/sdd12.png)
