@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe iip3 clean
 
 all: typical
 
@@ -90,6 +90,23 @@ loopprobe: netlist
 	  signoff sim $(CONFIG) loopprobe --corner $$corner --schematic 2>&1 | tee -a build/records/loopprobe.txt; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+
+# TWO-TONE IIP3 RECORD, OUTSIDE CI
+# The model bench at every corner, two at a time, leaves its fitted parameters in its run folder,
+# and model/iip3.tcl sweeps the model from them. The transistors run two-tone at typical alone.
+comma := ,
+space := $(subst ,, )
+iip3: netlist gds
+	@mkdir -p build/records
+	@rm -rf build/records/iip3 build/records/iip3_twotone
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 --out build/records/iip3 \
+	  2>&1 | tee build/records/iip3_model.txt
+	set -o pipefail; signoff sim $(CONFIG) twotone --corner typical --out build/records/iip3_twotone \
+	  2>&1 | tee build/records/iip3_twotone.txt
+	tclsh model/iip3.tcl build/records/iip3 build/records/iip3_twotone $(CORNERS) > build/records/iip3.sweep
+	cat build/records/iip3_model.txt build/records/iip3_twotone.txt build/records/iip3.sweep > build/records/iip3.txt
+	@rm build/records/iip3.sweep
+	@cat build/records/iip3.txt
 
 clean:
 	rm -rf build

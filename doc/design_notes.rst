@@ -257,3 +257,43 @@ Runs outside CI
   weaker than K and the cmloop figure.
 - ``make loopprobe`` runs the loopprobe bench at the eight corners of remneut.toml and records
   the output in build/records/loopprobe.txt. No row uses that bench.
+
+Fitting the compression sweep for the model
+-------------------------------------------
+
+The model's compression comes from a fit of the describing function of a fifth-order odd
+polynomial to the compression bench's 1 dB steps from -30 to -10 dBm. On the extracted core at
+typical, a free fit taken to 2 dB of compression or deeper (up to -13 dBm and beyond) gave k5 of
++666 to +850 per V^4 with no input at which the slope reaches zero. The describing-function gain
+of such a fit bottoms out near -9 dBm and then rises, to 6.7 dB above the small-signal gain at
+-4 dBm for the fit to -12 dBm. We therefore stop the range at the first step 1.5 dB down, which
+holds P1dB with half a dB to spare. At fast_cold, skew_over_cold and skew_over_hot the gain
+falls more gently, and the free fit over that range has no slope zero (at fast_cold none from
+0.9 to 3.1 dB of compression has one). There the fit is redone with k5 on the bound 9 k3^2 / 20, where the slope just touches zero. At fast_cold that
+fit leaves 0.032 dB rms and 0.091 dB at worst over its range, against 0.006 dB rms for the free
+fit that has no peak. Past the range, the clamped model compresses harder than the transistors,
+whose gain at fast_cold falls by only about 0.29 dB a dB at the end of the sweep.
+
+Model gain against the transient gain
+-------------------------------------
+
+The model's gain is Sdd21, and the function bench's transient gain on the same tone reads 0.03
+to 0.25 dB below it (``make iip3``, every corner). A scratch copy of the function deck at
+typical, run once with a 0.25 ps step limit in place of 1 ps, gave 15.154 dB against Sdd21 of
+15.163 dB and 15.017 dB at 1 ps, so the difference is the transient's own integration error. Gear
+integration at 1 ps (0.15 rad of the tone a step) makes every reactance about 0.8 percent larger,
+which alone moves the response to that of 24.31 GHz. Sdd21 at 24.31 GHz lies 0.07 dB and
+0.15 dB below Sdd21 at 24.125 GHz at typical and slow_cold, about half of the difference seen
+there, and 0.05 dB above it at fast_cold, where the transient reads 0.03 dB low. We have not
+separated the rest. The gain_error_db figure includes this error, and the largest
+value is 0.26 dB at slow_hot.
+
+Two-tone runs
+-------------
+
+On the transistors at typical, the benches/twotone.spice step at -40 dBm a tone read an IM3 of
+-85 dBm, 60 dB below the tones and about 6 dB above the cubic law of the steps above it, so that
+step gave an IIP3 of -10.5 dBm against -6.6 to -7.0 dBm. The deck now starts at -35 dBm. From
+-35 to -25 dBm a tone it gives -6.78 dBm, beside -6.81 dBm from the model at typical, and an IM3
+slope of 3.04 (``make iip3``). Over the eight corners the model gives -4.60 dBm (slow_hot) to
+-8.92 dBm (skew_over_cold).

@@ -1,0 +1,169 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] testbench.tcl]
+
+namespace eval modelbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable toneHz 24.125e9
+    variable toneDbm -40.0
+    variable lowHz 24.1e9
+    variable highHz 24.15e9
+    variable twoToneDbm -30.0   ;# per tone, at least 11 dB below P1dB at every corner
+    variable seed 1
+}
+
+proc modelbench::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        rfpost::fail "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# DECKS
+# Each deck is the bench's own file with its amplifier include replaced by the corner's header,
+# the extracted netlist, the top level and the supplies.
+proc modelbench::deck {source header netlist folder} {
+    variable root
+    set name [file rootname [file tail $source]]
+    set lines [rfpost::readLines $source]
+    set includes [lsearch -all -regexp $lines {^\s*\.include\s+amplifier\.spice\s*$}]
+    if {[llength $includes] != 1} {
+        rfpost::fail "$name.spice: expected one \".include amplifier.spice\" line, found [llength $includes]"
+    }
+    set index [lindex $includes 0]
+    if {$index == 0} {
+        rfpost::fail "$name.spice: the include stands where the title line belongs"
+    }
+    set top [list \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $root spice remneut.spice]" \
+        ".include [file join $root benches supplies.spice]" \
+        "" \
+        "Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut"]
+    set lines [lreplace $lines $index $index {*}$top]
+    set path [file join $folder model_$name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Runs one deck in folder and returns its log. The listed files must be written afresh.
+proc modelbench::simulate {name deck folder outputs} {
+    set ngspice [modeltb::tool ngspice]
+    foreach output $outputs {
+        file delete [file join $folder $output]
+    }
+    set log [file join $folder model_$name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$ngspice -b $deck >$log 2>@1} message]
+    cd $here
+    set text [join [rfpost::readLines $log] \n]
+    if {$status} {
+        rfpost::fail "ngspice $name deck failed ($message), see [file tail $log]"
+    }
+    if {[regexp -line {^\s*(Error|ERROR|doAnalyses:)[^\n]*} $text line]} {
+        rfpost::fail "ngspice $name deck: [string trim $line], see [file tail $log]"
+    }
+    foreach output $outputs {
+        if {![file isfile [file join $folder $output]]} {
+            rfpost::fail "ngspice $name deck wrote no $output, see [file tail $log]"
+        }
+    }
+    return $text
+}
+
+proc modelbench::printed {text name deck} {
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
+    if {![llength $values]} {
+        rfpost::fail "$deck deck printed no $name"
+    }
+    rfpost::number [lindex $values end] "$deck deck $name"
+}
+
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+rfpost::run model {
+    set header [modelbench::environment SIGNOFF_HEADER]
+    set netlist [modelbench::environment SIGNOFF_NETLIST]
+    set folder [modelbench::environment SIGNOFF_DIR]
+    modelbench::environment SPICE_USERINIT_DIR
+    foreach path [list $header $netlist $folder] {
+        if {![file exists $path]} {
+            rfpost::fail "$path does not exist"
+        }
+    }
+    rfpost::note "corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unnamed}}]"
+
+    # TRANSISTORS
+    set start [clock milliseconds]
+    set decks {}
+    foreach name {sparam noise function compression} {
+        dict set decks $name [modelbench::deck [file join $modelbench::root benches $name.spice] \
+            $header $netlist $folder]
+    }
+    set log [modelbench::simulate sparam [dict get $decks sparam] $folder {}]
+    set sdd21 [modelbench::printed $log sdd21_db sparam]
+    set log [modelbench::simulate noise [dict get $decks noise] $folder {}]
+    set nf [modelbench::printed $log nf_db noise]
+    set log [modelbench::simulate function [dict get $decks function] $folder {function.dat function.txt}]
+    modelbench::printed $log power_mw function
+    modelbench::simulate compression [dict get $decks compression] $folder {compression.dat compression.txt}
+    rfpost::note [format "transistor decks took %.0f s" [expr {([clock milliseconds] - $start) / 1e3}]]
+
+    # TRANSIENT GAIN, AS THE FUNCTION POST TAKES IT
+    set params [rfpost::readParams [file join $folder function.txt]]
+    set f0 [rfpost::positiveParam $params f0]
+    set table [rfpost::readTable [file join $folder function.dat]]
+    set time [rfpost::column $table time]
+    rfpost::checkRising $time "function.dat time" 0
+    rfpost::within "function.dat v(emf)" {
+        set emf [rfpost::toneAmplitude $time [rfpost::column $table v(emf)] $f0 \
+            [rfpost::param $params t_start] [rfpost::param $params t_stop]]
+    }
+    rfpost::within "function.dat v(out)" {
+        set out [rfpost::toneAmplitude $time [rfpost::column $table v(out)] $f0 \
+            [rfpost::param $params t_start] [rfpost::param $params t_stop]]
+    }
+    set transistorGain [rfpost::transducerGainDb $emf $out]
+
+    # FIT
+    lassign [modelfit::readRunFolder $folder] powers gains
+    set fit [modelfit::compressionFit $powers $gains]
+    rfpost::note [format "fit from %.2f to %.2f dBm, %d points" \
+        [dict get $fit first_dbm] [dict get $fit last_dbm] [dict get $fit points]]
+
+    # MODEL
+    set parameters [dict create GAIN_DB $sdd21 NF_DB $nf K3 [dict get $fit k3] K5 [dict get $fit k5] \
+        SEED $modelbench::seed NOISE_ON 1]
+    set gain [modeltb::toneGain $folder $parameters $modelbench::toneHz $modelbench::toneDbm]
+
+    # Noise is off for the two-tone run alone: at this power the IM3 products lie near the
+    # noise in their bins, and the run reads the polynomial's intermodulation.
+    dict set parameters NOISE_ON 0
+    set twoTone [modeltb::twoTone $folder $parameters $modelbench::lowHz $modelbench::highHz \
+        $modelbench::twoToneDbm]
+
+    # PARAMETERS FOR THE IIP3 RECORD
+    set channel [open [file join $folder model_parameters.txt] w]
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
+
+    # FIGURES
+    rfpost::figure gain_db $gain
+    rfpost::figure gain_error_db [expr {abs($gain - $transistorGain)}]
+    rfpost::figure iip3_dbm [dict get $twoTone iip3_dbm]
+    rfpost::figure transistor_gain_db $transistorGain
+    rfpost::figure sdd21_set_db $sdd21
+    rfpost::figure nf_set_db $nf
+    rfpost::figure k3_per_v2 [dict get $fit k3]
+    rfpost::figure k5_per_v4 [dict get $fit k5]
+    rfpost::figure fit_rms_db [dict get $fit rms_db]
+    rfpost::figure fit_max_db [dict get $fit max_db]
+    rfpost::figure fit_bounded [dict get $fit bounded]
+}

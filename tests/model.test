@@ -1,0 +1,447 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set testsDir [file dirname [file normalize [info script]]]
+set root [file dirname $testsDir]
+set casesDir [file join $testsDir cases]
+source [file join $root model testbench.tcl]
+source [file join $root model bench.tcl]
+
+set pi [expr {acos(-1.0)}]
+set tclsh [info nameofexecutable]
+
+# SCRATCH AND ENVIRONMENT
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set savedEnvironment {}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+    if {[info exists env($name)]} {
+        dict set savedEnvironment $name $env($name)
+        unset env($name)
+    }
+}
+
+# HELPERS
+proc near {expected tolerance} {
+    list near $expected $tolerance
+}
+
+proc nearMatch {expected actual} {
+    lassign $expected tag value tolerance
+    if {$tag ne "near"} {
+        return [expr {$expected eq $actual}]
+    }
+    foreach a $actual v $value {
+        if {$a eq $v} {
+            continue
+        }
+        if {![string is double -strict $a] || ![string is double -strict $v] || abs($a - $v) > $tolerance} {
+            return 0
+        }
+    }
+    expr {[llength $actual] == [llength $value]}
+}
+customMatch near nearMatch
+
+proc errorOf {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    set code [dict get $options -errorcode]
+    if {$code ne {RFPOST FAIL}} {
+        return "unexpected error ($code): $message"
+    }
+    return $message
+}
+
+proc writeText {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc folder {name} {
+    set path [file join $::scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+proc dbm {watts} {
+    expr {10.0 * log10($watts / 1e-3)}
+}
+
+# Steps of 1 dB from -30 dBm with the describing-function gain of a1 x + a3 x^3 + a5 x^5
+proc sweep {a1 k3 k5 {last -10}} {
+    set powers {}
+    set gains {}
+    for {set p -30} {$p <= $last} {incr p} {
+        set amplitude [expr {sqrt(0.2 * pow(10.0, $p / 10.0))}]
+        set u [expr {$amplitude * $amplitude}]
+        lappend powers [expr {double($p)}]
+        lappend gains [expr {20.0 * log10($a1 * (1.0 + 0.75 * $k3 * $u + 0.625 * $k5 * $u * $u))}]
+    }
+    list $powers $gains
+}
+
+proc postLog {path powers gains} {
+    set text ""
+    foreach power $powers gain $gains {
+        append text [format "# step %6.2f dBm gain %7.3f dB coll %8.3f mV\n" $power $gain 100.0]
+    }
+    append text "gain_ss_db = [format %.4f [lindex $gains 0]]\n"
+    writeText $path $text
+}
+
+proc runScript {script arguments} {
+    set out [file join $::scratch script.out]
+    set err [file join $::scratch script.err]
+    set status 0
+    if {[catch {exec $::tclsh $script {*}$arguments >$out 2>$err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "[file tail $script] did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    list $status [readText $out] [string trim [readText $err]]
+}
+
+proc figures {text} {
+    set found {}
+    foreach line [split [string trim $text] \n] {
+        if {[string match "#*" $line]} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+) = (-?[0-9]+\.[0-9]+)$} $line -> name value]} {
+            error "stray output line: $line"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Uniform record of tones {frequency amplitude phase ...}
+proc tones {count rate components} {
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$n / $rate}]
+        set x 0.0
+        foreach {frequency amplitude phase} $components {
+            set x [expr {$x + $amplitude * cos(2.0 * $::pi * $frequency * $t + $phase)}]
+        }
+        lappend samples $x
+    }
+    return $samples
+}
+
+# DESCRIBING-FUNCTION FIT
+test fit-1 {a known polynomial's describing function gives back its coefficients} -body {
+    lassign [sweep 5.7 -30.0 300.0] powers gains
+    set fit [modelfit::describingFit $powers $gains]
+    list [dict get $fit a1] [dict get $fit k3] [dict get $fit k5] [dict get $fit rms_db]
+} -match near -result [near {5.7 -30.0 300.0 0.0} 1e-6]
+
+test fit-2 {an expansive cubic keeps its sign} -body {
+    lassign [sweep 2.0 12.0 0.0 -20] powers gains
+    set fit [modelfit::describingFit $powers $gains]
+    list [dict get $fit k3] [dict get $fit k5]
+} -match near -result [near {12.0 0.0} 1e-6]
+
+test fit-3 {the range ends at the first step 1.5 dB down} -body {
+    # gain falls 1.42 dB at -15 dBm and 1.71 dB at -14 dBm
+    lassign [sweep 5.7 -30.0 0.0] powers gains
+    set fit [modelfit::compressionFit $powers $gains]
+    list [dict get $fit last_dbm] [dict get $fit points] [dict get $fit bounded] \
+        [dict get $fit k3] [dict get $fit k5] [dict get $fit peak_v]
+} -match near -result [near [list -14.0 17 0 -30.0 0.0 [expr {sqrt(1.0 / 90.0)}]] 1e-6]
+
+test fit-4 {a fit with no peak is redone on the bound k5 = 9 k3^2 / 20} -body {
+    # k5 at 1.6 times the bound leaves the slope positive everywhere
+    lassign [sweep 5.7 -40.0 1152.0] powers gains
+    set fit [modelfit::compressionFit $powers $gains]
+    list [dict get $fit bounded] [expr {[dict get $fit k5] / (0.45 * [dict get $fit k3] ** 2)}] \
+        [expr {[dict get $fit peak_v] > 0.0}] [expr {[dict get $fit rms_db] > 0.0}]
+} -match near -result [near {1 1.0 1 1} 1e-5]
+
+test fit-5 {the bounded fit gives back a polynomial on the bound} -body {
+    lassign [sweep 5.7 -40.0 720.0 -16] powers gains
+    set fit [modelfit::boundedFit $powers $gains]
+    list [dict get $fit a1] [dict get $fit k3] [dict get $fit k5]
+} -match near -result [near {5.7 -40.0 720.0} 1e-3]
+
+test fit-6 {the peak of the clamped polynomial} -body {
+    list [modelfit::peakInput -30.0 0.0] [modelfit::peakInput -30.0 1e-9] [modelfit::peakInput 30.0 0.0] \
+        [modelfit::peakInput -30.0 1000.0] [modelfit::peakInput 30.0 -300.0]
+} -match near -result [near [list [expr {sqrt(1.0 / 90.0)}] [expr {sqrt(1.0 / 90.0)}] 0.0 0.0 \
+    [expr {sqrt((90.0 + sqrt(8100.0 + 6000.0)) / 3000.0)}]] 1e-12]
+
+test fit-7 {a sweep from the post's log and the command line} -body {
+    lassign [sweep 5.7 -30.0 300.0] powers gains
+    set path [file join $scratch post.log]
+    postLog $path $powers $gains
+    lassign [runScript [file join $root model fit.tcl] [list $path]] status out err
+    set found [figures $out]
+    # the log holds gains to 1 mdB
+    list $status [expr {abs([dict get $found k3] + 30.0) < 0.05}] [expr {abs([dict get $found k5] - 300.0) < 2.0}] \
+        [dict get $found cubic_iip3_dbm]
+} -match near -result [near {0 1 1 -6.53} 0.01]
+
+# SWEEP INPUT THAT MUST FAIL
+test input-1 {missing log and missing run folder files} -body {
+    list [errorOf {modelfit::readPostLog [file join $scratch absent.log]}] \
+        [errorOf {modelfit::readRunFolder [folder empty_run]}]
+} -match glob -result {{absent.log: file not found in *} {compression.txt: file not found in *}}
+
+test input-2 {empty log and a log with no steps} -body {
+    set empty [file join $scratch empty.log]
+    set bare [file join $scratch bare.log]
+    writeText $empty ""
+    writeText $bare "gain_ss_db = 15.0\n"
+    list [errorOf {modelfit::readPostLog $empty}] [errorOf {modelfit::readPostLog $bare}]
+} -result {{empty.log: no step lines} {bare.log: no step lines}}
+
+test input-3 {garbled step lines} -body {
+    set path [file join $casesDir garbled_steps.log]
+    set nan [file join $scratch nan.log]
+    writeText $nan "# step -30.00 dBm gain 15.0 dB\n# step -29.00 dBm gain nan dB\n"
+    list [errorOf {modelfit::readPostLog $path}] [errorOf {modelfit::readPostLog $nan}]
+} -result {{garbled_steps.log line 3: cannot read step "# step -28.00 dBm gain dB coll 102.165 mV"}\
+    {nan.log line 2 gain: "nan" is not a finite number}}
+
+test input-4 {too few points, powers out of order, no compression} -body {
+    lassign [sweep 5.7 -30.0 0.0] powers gains
+    set flat [lrepeat [llength $powers] 15.0]
+    list [errorOf {modelfit::compressionFit [lrange $powers 0 3] [lrange $gains 0 3]}] \
+        [errorOf {modelfit::compressionFit [lreverse $powers] $gains}] \
+        [errorOf {modelfit::compressionFit $powers $flat}] \
+        [errorOf {modelfit::describingFit [lrange $powers 0 3] [lrange $gains 0 3]}]
+} -result {{4 steps in the sweep, at least 5 needed} {sweep power: not rising at sample 1 (-10.0 then -11.0)}\
+    {gain never falls 1 dB below 15.000 dB between -30.00 and -10.00 dBm}\
+    {4 points to fit, at least 5 needed}}
+
+test input-5 {a sweep of one repeated power is singular} -body {
+    errorOf {modelfit::leastSquares {{1.0 2.0} {1.0 2.0} {1.0 2.0}} {1.0 2.0 3.0}}
+} -result {singular least-squares system}
+
+# CUBIC CLOSED FORMS
+# a1 = 5 and a3 = -150: A_IIP3^2 = 4/90 V^2 is 2.222e-4 W in 100 ohm, -6.532 dBm, and the 1 dB
+# point is 9.636 dB below it.
+test cubic-1 {IIP3 and 1 dB point of a known cubic} -body {
+    list [modelfit::cubicIip3 5.0 -150.0] [modelfit::cubicP1db 5.0 -150.0]
+} -match near -result [near {-6.532 -16.168} 0.001]
+
+test cubic-2 {the 1 dB point is 1 dB of compression} -body {
+    set amplitude [modelfit::amplitude [modelfit::cubicP1db 5.0 -150.0]]
+    expr {20.0 * log10([modelfit::describingGain 5.0 -30.0 0.0 $amplitude] / 5.0)}
+} -match near -result [near -1.0 1e-9]
+
+test cubic-3 {a swapped sign has the same IIP3 and no 1 dB point} -body {
+    list [modelfit::cubicIip3 5.0 150.0] [errorOf {modelfit::cubicP1db 5.0 150.0}] \
+        [errorOf {modelfit::cubicIip3 5.0 0.0}]
+} -match near -result [near {-6.532 {no 1 dB compression: a3 is 150.0, not negative}\
+    {IIP3 needs non-zero a1 and a3, got 5.0 and 0.0}} 0.001]
+
+test cubic-4 {power and amplitude in 100 ohm} -body {
+    list [modelfit::amplitude 0.0] [modelfit::power 1.0 here] [errorOf {modelfit::power 0.0 here}]
+} -match near -result [near [list [expr {sqrt(0.2)}] [dbm 5e-3] {here: cannot take the power of amplitude 0.0}] 1e-9]
+
+# TWO-TONE IIP3
+# Tones of 1 V at the output and IM3 of 1 mV: 30 dB down, so IIP3 is Pin + 30 dB.
+test twotone-1 {synthetic two-tone spectrum} -body {
+    set rate 1e12
+    set record [tones 20000 $rate {24.1e9 1.0 0.3 24.15e9 1.0 1.1 24.05e9 1e-3 -0.7 24.2e9 1e-3 2.0}]
+    set levels {}
+    foreach frequency {24.1e9 24.15e9 24.05e9 24.2e9} {
+        lappend levels [modelfit::power [rfpost::magnitude [modelfit::dft $record $rate $frequency]] x]
+    }
+    modelfit::twoToneIip3 -30.0 {*}$levels
+} -match near -result [near 0.0 1e-6]
+
+test twotone-2 {the stronger IM3 side sets the figure, in both orders} -body {
+    list [modelfit::twoToneIip3 -30.0 10.0 10.0 -50.0 -46.0] [modelfit::twoToneIip3 -30.0 10.0 10.0 -46.0 -50.0] \
+        [modelfit::twoToneIip3 -30.0 8.0 10.0 -50.0 -50.0] [modelfit::twoToneIip3 -30.0 10.0 8.0 -50.0 -50.0]
+} -result {-2.0 -2.0 -1.0 -1.0}
+
+test twotone-3 {missing tone power} -body {
+    errorOf {modelfit::twoToneIip3 -30.0 10.0 10.0 -50.0 nan}
+} -result {two-tone powers must be finite numbers, got "nan"}
+
+test twotone-4 {a record without whole cycles of the tone} -body {
+    errorOf {modelfit::dft [lrepeat 1000 0.0] 1e12 24.125e9}
+} -result {1000 samples at 1e+12 Hz hold 24.125000 cycles of 2.4125e+10 Hz, not a whole number}
+
+# Cubic law with IIP3 at -5 dBm and 15 dB of gain, 0.6 dB compressed at -25 dBm
+test twotone-5 {sweep slopes and extrapolated IIP3} -body {
+    set steps {}
+    foreach pin {-45 -40 -35 -30 -25 -20} {
+        set squash [expr {$pin >= -25 ? 0.6 * ($pin + 26) : 0.0}]
+        lappend steps [dict create pin $pin fund [expr {$pin + 15.0 - $squash}] \
+            im3 [expr {3.0 * $pin + 15.0 + 10.0}]]
+    }
+    set fit [modelfit::sweepIip3 $steps]
+    dict with fit {}
+    list $iip3_dbm $fund_slope $im3_slope $last_dbm $points
+} -match near -result [near {-5.0 1.0 3.0 -30 4} 1e-9]
+
+test twotone-6 {sweep too short or out of order} -body {
+    set a [dict create pin -40 fund -25 im3 -95]
+    set b [dict create pin -35 fund -20 im3 -80]
+    list [errorOf {modelfit::sweepIip3 [list $a $b]}] [errorOf {modelfit::sweepIip3 [list $b $a $b]}]
+} -result {{2 two-tone steps, at least 3 needed} {two-tone power not rising at -40 dBm}}
+
+# TWO-TONE POST
+# A cubic with a1 = 5, a3 = -150 (IIP3 -6.532 dBm) on a grid like the solver's: 1 ps steps,
+# one in five of them shortened to 0.85 to 1 ps.
+proc twoToneRecord {folder count} {
+    set channel [open [file join $folder twotone.dat] w]
+    puts $channel " time v(emf) v(out)"
+    expr {srand(7)}
+    set stop [expr {30e-9 + $count * 30e-9}]
+    set t 0.0
+    while {1} {
+        set x 0.0
+        if {$t >= 30e-9} {
+            set k [expr {min(int(floor(($t - 30e-9) / 30e-9)), $count - 1)}]
+            set amplitude [modelfit::amplitude [expr {-35.0 + 5.0 * $k}]]
+            set x [expr {$amplitude * (sin(2.0 * $::pi * 24.1e9 * ($t - 30e-9)) + sin(2.0 * $::pi * 24.15e9 * ($t - 30e-9)))}]
+        }
+        set y [expr {5.0 * $x - 150.0 * $x * $x * $x}]
+        puts $channel [format "% .15e % .15e % .15e" $t [expr {2.0 * $x}] $y]
+        if {$t >= $stop} {
+            break
+        }
+        set step [expr {rand() < 0.2 ? 1e-12 * (0.85 + 0.15 * rand()) : 1e-12}]
+        set t [expr {min($t + $step, $stop)}]
+    }
+    close $channel
+    writeText [file join $folder twotone.txt] "f_low 24.1e9\nf_high 24.15e9\nt0 30e-9\nstep 30e-9\nwindow 20e-9\np_first -35\np_step 5\ncount $count\n"
+}
+
+# Pin + (P_fund - P_im3) / 2 of the cubic itself, with the fundamental's own compression
+proc cubicTwoTone {pin} {
+    set u [expr {0.2 * pow(10.0, $pin / 10.0)}]
+    expr {$pin + 10.0 * log10((1.0 - 2.25 * 30.0 * $u) / (0.75 * 30.0 * $u))}
+}
+
+test post-1 {two-tone post on a known cubic} -body {
+    set run [folder twotone_cubic]
+    twoToneRecord $run 3
+    lassign [runScript [file join $root benches twotone.tcl] [list $run]] status out err
+    set found [figures $out]
+    list $status [dict get $found iip3_at_m35_dbm] [dict get $found iip3_at_m25_dbm] \
+        [dict get $found iip3_dbm] [dict get $found im3_slope]
+} -match near -result [near [list 0 [cubicTwoTone -35] [cubicTwoTone -25] \
+    [expr {([cubicTwoTone -35] + [cubicTwoTone -30] + [cubicTwoTone -25]) / 3.0}] 3.0] 0.03]
+
+test post-2 {two-tone post without its record} -body {
+    set run [folder twotone_missing]
+    writeText [file join $run twotone.txt] "f_low 24.1e9\nf_high 24.15e9\nt0 30e-9\nstep 30e-9\nwindow 20e-9\np_first -35\np_step 5\ncount 3\n"
+    lassign [runScript [file join $root benches twotone.tcl] [list $run]] status out err
+    list $status $out $err
+} -match glob -result {1 {} {twotone: twotone.dat: file not found in *}}
+
+# MODEL BENCH DECKS
+test deck-1 {a deck keeps its title and takes the corner's files in place of the amplifier} -body {
+    set run [folder deck]
+    set deck [modelbench::deck [file join $root benches noise.spice] /corner/header.spice /corner/cells.spice $run]
+    set lines [split [readText $deck] \n]
+    set source [split [readText [file join $root benches noise.spice]] \n]
+    list [expr {[lindex $lines 0] eq [lindex $source 0]}] [lrange $lines 1 6] \
+        [expr {[lrange $lines 7 end] eq [lrange $source 2 end]}]
+} -result [list 1 [list ".include /corner/header.spice" ".include /corner/cells.spice" \
+    ".include [file join $root spice remneut.spice]" ".include [file join $root benches supplies.spice]" \
+    "" "Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut"] 1]
+
+test deck-2 {a bench without the amplifier include, or with two} -body {
+    set run [folder deck_bad]
+    set none [file join $run none.spice]
+    set twice [file join $run twice.spice]
+    writeText $none "title\n.include other.spice\n.end\n"
+    writeText $twice "title\n.include amplifier.spice\n.include amplifier.spice\n.end\n"
+    list [errorOf {modelbench::deck $none h n $run}] [errorOf {modelbench::deck $twice h n $run}]
+} -result {{none.spice: expected one ".include amplifier.spice" line, found 0}\
+    {twice.spice: expected one ".include amplifier.spice" line, found 2}}
+
+test bench-1 {the bench outside signoff fails} -body {
+    lassign [runScript [file join $root model bench.tcl] {}] status out err
+    list $status $out $err
+} -result {1 {} {model: SIGNOFF_HEADER is not set: run this bench through signoff}}
+
+test bench-2 {a failed simulation stops the bench} -body {
+    set run [folder bench_fail]
+    writeText [file join $run header.spice] "* nokit\n.lib [file join $run nokit models.lib] tt\n.param vdd=1.2\n"
+    writeText [file join $run cells.spice] "* empty\n"
+    set env(SIGNOFF_DIR) $run
+    set env(SIGNOFF_HEADER) [file join $run header.spice]
+    set env(SIGNOFF_NETLIST) [file join $run cells.spice]
+    set env(SPICE_USERINIT_DIR) $run
+    try {
+        lassign [runScript [file join $root model bench.tcl] {}] status out err
+        list $status [string trim $out] $err
+    } finally {
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR} {
+            unset env($name)
+        }
+    }
+} -match glob -result {1 {# corner unnamed} {model: ngspice sparam deck*}}
+
+# MODEL IN ICARUS
+set defaults [dict create GAIN_DB 15.16 NF_DB 3.0 K3 -30.0 K5 300.0 SEED 1 NOISE_ON 1]
+
+test icarus-1 {a -40 dBm tone gives the set gain, noise on} -body {
+    modeltb::toneGain [folder icarus_tone] $defaults 24.125e9 -40.0
+} -match near -result [near 15.16 0.05]
+
+test icarus-2 {zero input with noise gives back the noise figure} -body {
+    set run [folder icarus_noise]
+    foreach nf {2.0 5.0} {
+        set parameters [dict replace $defaults NF_DB $nf SEED 17]
+        lassign [modeltb::run $run [dict merge $parameters {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 0.0 SKIP 0 SAMPLES 20000}]] vin vout
+        set sum 0.0
+        foreach v $vout {
+            set sum [expr {$sum + $v * $v}]
+        }
+        set variance [expr {$sum / [llength $vout]}]
+        set gain [expr {pow(10.0, 15.16 / 10.0)}]
+        set source [expr {1.380649e-23 * 290.0 * 100.0 * 1e12 / 2.0}]
+        lappend measured [expr {10.0 * log10(1.0 + $variance / ($gain * $source))}]
+    }
+    return $measured
+} -match near -result [near {2.0 5.0} 0.2]
+
+test icarus-3 {past the peak the output holds the peak value} -body {
+    set parameters [dict replace $defaults K5 0.0 NOISE_ON 0]
+    lassign [modeltb::run [folder icarus_peak] [dict merge $parameters {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 1.0 SKIP 0 SAMPLES 8000}]] vin vout
+    set largest 0.0
+    foreach v $vout {
+        set largest [expr {max($largest, abs($v))}]
+    }
+    set peak [expr {sqrt(1.0 / 90.0)}]
+    expr {$largest / (pow(10.0, 15.16 / 20.0) * ($peak - 30.0 * $peak ** 3))}
+} -match near -result [near 1.0 1e-9]
+
+test icarus-4 {two tones give the cubic's IIP3} -body {
+    set parameters [dict replace $defaults K5 0.0 NOISE_ON 0]
+    dict get [modeltb::twoTone [folder icarus_twotone] $parameters 24.1e9 24.15e9 -40.0] iip3_dbm
+} -match near -result [near -6.532 0.01]
+
+test icarus-5 {the first sample after the first clock is a number} -body {
+    lassign [modeltb::run [folder icarus_first] [dict merge $defaults {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 0.01 SKIP 0 SAMPLES 2}]] vin vout
+    string is double -strict [lindex $vout 0]
+} -result 1
+
+# CLEANUP
+file delete -force $scratch
+dict for {name value} $savedEnvironment {
+    set env($name) $value
+}
+cleanupTests

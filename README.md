@@ -39,6 +39,68 @@ ends of the lower row, the feed resistors below their own base ports, and Cdec t
 | vdd | supply | 1.14 to 1.26 V, at the output coil's centre tap |
 | vss | supply | ground and substrate |
 
+## Real-number model
+
+model/remneut.sv is a real-number SystemVerilog model of the amplifier for system simulation.
+At each rising edge of clk it takes the differential input x, adds input-referred noise and
+drives
+
+    vout = G (x + k3 x^3 + k5 x^5)
+
+Past the first input where the slope of the polynomial reaches zero, the output holds its peak
+value, so it never turns back. The input is the incident wave across a matched 100 ohm
+differential port (half the source emf) and the output is the voltage across a 100 ohm
+differential load, so 20 log10(vout / vin) is Sdd21. The noise is a seeded Gaussian
+(`$dist_normal`) of variance (F - 1) k 290 K x 100 ohm x fs / 2 per sample, which is the added
+noise that the noise figure sets, spread over the Nyquist band. Icarus 13 compiles it with
+`iverilog -g2012`.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | sample clock at SAMPLE_RATE |
+| inp, inn | in, real | differential input in V, taken as inp - inn |
+| outp, outn | out, real | +vout/2 and -vout/2, 0.0 until the first clock edge |
+
+| Parameter | Default | Function |
+|---|---|---|
+| GAIN_DB | 15.0 | small-signal gain G, dB |
+| NF_DB | 3.0 | noise figure, dB |
+| K1 | 1.0 | linear coefficient, 1 after normalisation |
+| K3 | 0.0 | third-order coefficient over the linear one, 1/V^2 |
+| K5 | 0.0 | fifth-order coefficient over the linear one, 1/V^4 |
+| SAMPLE_RATE | 1e12 | rate of clk in Hz, which sets the noise per sample |
+| SEED | 1 | seed of the noise |
+| NOISE_ON | 1 | 0 turns the noise off |
+
+The model bench (model/bench.tcl, the `model` command bench of remneut.toml) sets the model
+from the transistors at each corner. It derives four decks from benches/sparam.spice,
+noise.spice, function.spice and compression.spice, with the amplifier include replaced by the
+corner's header, the extracted netlist, spice/remneut.spice and benches/supplies.spice, and runs
+them one at a time. G is Sdd21 at 24.125 GHz, F comes from the noise deck, and k3 and k5 come from
+the fit below. Icarus then runs model/remneut_tb.sv twice: the function bench's tone (-40 dBm
+available at 24.125 GHz, 1544 whole cycles, noise on) and two tones of -30 dBm each at 24.1 and
+24.15 GHz with the noise off.
+
+| Figure | Meaning |
+|---|---|
+| gain_db | the model's gain on the tone |
+| gain_error_db | magnitude of gain_db less the transistors' transient gain on the same tone (function deck, DFT of benches/function.tcl) |
+| iip3_dbm | two-tone IIP3 of the model, Pin + (P_fund - P_IM3) / 2 on the weaker side |
+| transistor_gain_db, sdd21_set_db, nf_set_db | the transient gain, and the gain and noise figure given to the model |
+| k3_per_v2, k5_per_v4 | fitted coefficients |
+| fit_rms_db, fit_max_db | rms and largest gain residual of the fit over its range |
+| fit_bounded | 1 where the fit was redone on the bound k5 = 9 k3^2 / 20 |
+
+The fit (model/fit.tcl) takes the describing function of y = a1 x + a3 x^3 + a5 x^5,
+A_out / A = a1 + (3/4) a3 A^2 + (5/8) a5 A^4, by linear least squares, and gives k3 = a3 / a1
+and k5 = a5 / a1. A is the incident amplitude of each compression step. The range runs from
+-30 dBm to the first step whose gain is 1.5 dB below the first step's, so it holds P1dB with
+half a dB to spare. Where the free fit has no input at which the slope reaches zero, its gain
+would rise again past the sweep, so the fit is redone with k5 on the bound 9 k3^2 / 20, where
+the slope just reaches zero. `tclsh model/fit.tcl RUN_FOLDER` (a folder with compression.dat and
+compression.txt) or `tclsh model/fit.tcl POST_LOG` (the compression post's output) prints the
+fit alone.
+
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
@@ -62,9 +124,13 @@ the coil models and are never drawn, so they stay schematic, and signoff labels 
 | Transient gain, typical | at least 10 dB | 15.02 dB | typical |
 | Transient gain, every corner | at least 10 dB | 11.39 dB | slow_hot |
 | Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.40 % | fast_cold |
-| Model gain error | at most 0.5 dB | not measured | the model is not built yet |
+| Model gain error | at most 0.5 dB | 0.26 dB | slow_hot |
+| Model gain | at least 10 dB | 11.65 dB | slow_hot |
 | Noise figure, stretch | at most 4.5 dB | 4.26 dB | slow_hot |
-| Model IIP3, stretch | at least -10 dBm | not measured | the model is not built yet |
+| Model IIP3, stretch | at least -10 dBm | -6.81 dBm | typical |
+
+The three model rows come from `make iip3` (the model bench through `signoff sim` at every
+corner) in the model's own development session, not from the run above.
 
 At the four locked corners alone the worst isolation is -41.38 dB (slow_hot) and the least K is
 12.37 (fast_cold).
@@ -93,15 +159,21 @@ is set against.
 supply and temperature crossings that the configuration has no corner for (fast and hot at
 1.14 V, slow and cold at 1.26 V), outside CI.
 
+`make iip3` runs the model bench at every corner, two at a time, and sweeps the model's
+two-tone response from -50 to -5 dBm a tone with model/iip3.tcl. The IM3 and fundamental slopes
+and the extrapolated IIP3 are taken over the steps whose gain lies within 0.5 dB of the lowest
+step's. One transistor run of benches/twotone.spice at typical (-35 to -15 dBm a tone) stands
+beside it. The record is build/records/iip3.txt, outside CI, because the corners take about
+13 minutes on two cores.
+
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
 current.
 
 ## Open items
 
-signoff/pending lists what is not built yet: the real-number model with its gain-agreement
-row and IIP3 record, the datasheet, and the planted replica fault that comes with the model.
-Every other row of remneut.toml and remneut_core.toml is met.
+signoff/pending lists what is not built yet: the datasheet and the planted replica fault that
+goes with the model. Every other row of remneut.toml and remneut_core.toml is met.
 
 ## Tools
 
@@ -122,6 +194,7 @@ Every other row of remneut.toml and remneut_core.toml is met.
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
 | layout/ | remneut_core.py (the core's layout), plot.py (its picture), rules.py (LU.b and wide-metal spacing) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts |
+| model/ | remneut.sv (the real-number model), its testbench, the fit, the model bench, the IIP3 sweep |
 | signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, pending |
 | tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
 | doc/ | design_review.rst, design_notes.rst, figures/ |
