@@ -7,9 +7,9 @@ CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function cmloop compression biasloop
+BENCHES := sparam noise function cmloop compression biasloop model
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners plots clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners plots iip3 clean
 
 all: typical
 
@@ -130,6 +130,21 @@ compression-corners: netlist gds
 
 plots: touchstone compression-corners
 	tclsh doc/figures/datasheet.tcl build/touchstone build/signoff/compression/spec/compression build/plots $(CORNERS)
+
+# TWO-TONE IIP3 RECORD, OUTSIDE CI
+# The model bench at every corner leaves its fitted parameters in its run folder, and
+# model/iip3.tcl sweeps the model from them. The transistors run two-tone at typical alone.
+iip3: netlist gds
+	@mkdir -p build/records
+	@rm -rf build/records/iip3 build/records/iip3_twotone
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(CORNER_LIST) -j $(JOBS) --out build/records/iip3 \
+	  2>&1 | tee build/records/iip3_model.txt
+	set -o pipefail; signoff sim $(CONFIG) twotone --corner typical --out build/records/iip3_twotone \
+	  2>&1 | tee build/records/iip3_twotone.txt
+	tclsh model/iip3.tcl build/records/iip3 build/records/iip3_twotone $(CORNERS) > build/records/iip3.sweep
+	cat build/records/iip3_model.txt build/records/iip3_twotone.txt build/records/iip3.sweep > build/records/iip3.txt
+	@rm build/records/iip3.sweep
+	@cat build/records/iip3.txt
 
 clean:
 	rm -rf build
