@@ -24,7 +24,10 @@ $(NETLISTS) &: $(CELLS:%=cells/%.sch) cells/coil.sym cells/coil_ct.sym cells/net
 	bash cells/netlist.sh build/netlist
 
 # LAYOUT OF THE CORE
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so
+# concurrent builds (the planted faults run side by side) each get a folder of their own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 gds: build/gds/remneut_core.gds
 

@@ -300,27 +300,19 @@ proc modelfit::peakInput {k3 k5} {
 }
 
 # The fit runs from the first step to the first one compressed by fitDepth, so it holds P1dB with
-# half a dB to spare. A free fifth-order fit can come out with no slope zero (fast_cold does), and
-# the model's gain would then rise again past the sweep, so such a fit is redone on the bound.
+# half a dB to spare, or over the whole sweep when the gain never falls that far. A free
+# fifth-order fit can come out with no slope zero (fast_cold does), and the model's gain would
+# then rise again past the sweep, so such a fit is redone on the bound.
 proc modelfit::compressionFit {powers gains} {
     variable fitDepth
     checkSweep $powers $gains
     set smallSignal [lindex $gains 0]
 
-    set oneDb {}
     set end {}
     for {set k 0} {$k < [llength $gains]} {incr k} {
-        set compression [expr {$smallSignal - [lindex $gains $k]}]
-        if {$oneDb eq "" && $compression >= 1.0} {
-            set oneDb $k
-        }
-        if {$end eq "" && $compression >= $fitDepth} {
+        if {$end eq "" && $smallSignal - [lindex $gains $k] >= $fitDepth} {
             set end $k
         }
-    }
-    if {$oneDb eq ""} {
-        rfpost::fail [format "gain never falls 1 dB below %.3f dB between %.2f and %.2f dBm" \
-            $smallSignal [lindex $powers 0] [lindex $powers end]]
     }
     if {$end eq ""} {
         set end [expr {[llength $gains] - 1}]

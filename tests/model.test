@@ -164,6 +164,14 @@ test fit-3 {the range ends at the first step 1.5 dB down} -body {
         [dict get $fit k3] [dict get $fit k5] [dict get $fit peak_v]
 } -match near -result [near [list -14.0 17 0 -30.0 0.0 [expr {sqrt(1.0 / 90.0)}]] 1e-6]
 
+test fit-3b {a sweep that never compresses by 1.5 dB is fitted whole} -body {
+    # gain falls 0.67 dB by -10 dBm
+    lassign [sweep 5.7 -5.0 0.0] powers gains
+    set fit [modelfit::compressionFit $powers $gains]
+    list [dict get $fit last_dbm] [dict get $fit points] [dict get $fit bounded] \
+        [dict get $fit k3] [dict get $fit k5]
+} -match near -result [near {-10.0 21 0 -5.0 0.0} 1e-6]
+
 test fit-4 {a fit with no peak is redone on the bound k5 = 9 k3^2 / 20} -body {
     # k5 at 1.6 times the bound leaves the slope positive everywhere
     lassign [sweep 5.7 -40.0 1152.0] powers gains
@@ -217,15 +225,15 @@ test input-3 {garbled step lines} -body {
 } -result {{garbled_steps.log line 3: cannot read step "# step -28.00 dBm gain dB coll 102.165 mV"}\
     {nan.log line 2 gain: "nan" is not a finite number}}
 
-test input-4 {too few points, powers out of order, no compression} -body {
+test input-4 {too few points, powers out of order, an expanding sweep} -body {
     lassign [sweep 5.7 -30.0 0.0] powers gains
-    set flat [lrepeat [llength $powers] 15.0]
+    lassign [sweep 5.7 12.0 0.0] rising expanding
     list [errorOf {modelfit::compressionFit [lrange $powers 0 3] [lrange $gains 0 3]}] \
         [errorOf {modelfit::compressionFit [lreverse $powers] $gains}] \
-        [errorOf {modelfit::compressionFit $powers $flat}] \
+        [errorOf {modelfit::compressionFit $rising $expanding}] \
         [errorOf {modelfit::describingFit [lrange $powers 0 3] [lrange $gains 0 3]}]
 } -result {{4 steps in the sweep, at least 5 needed} {sweep power: not rising at sample 1 (-10.0 then -11.0)}\
-    {gain never falls 1 dB below 15.000 dB between -30.00 and -10.00 dBm}\
+    {no compressive fit with a peak: the best k3 lies at the end of the search}\
     {4 points to fit, at least 5 needed}}
 
 test input-5 {a sweep of one repeated power is singular} -body {
