@@ -43,7 +43,7 @@ Return ratio through a port of the pair
 ---------------------------------------
 
 A double-injection probe between the core's collector ports and the output network, driven in
-common mode, returned an |RR| of at most 1.2e-10 from 1 to 60 GHz at typical (a scratch deck
+common mode, returned an abs(RR) of at most 1.2e-10 from 1 to 60 GHz at typical (a scratch deck
 run once with ``signoff sim``, not kept). The Cn and Cbc paths both close inside the pair, so
 with the probe at its port the loop never passes through it. The cmloop bench now takes RR from
 the core's common-mode y-parameters and the admittances of the two networks.
@@ -257,6 +257,14 @@ Runs outside CI
   weaker than K and the cmloop figure.
 - ``make loopprobe`` runs the loopprobe bench at the eight corners of remneut.toml and records
   the output in build/records/loopprobe.txt. No row uses that bench.
+- ``make mismatch`` ran 200 fixed seeds of the sparam bench at typical and slow_cold on the
+  extracted core. The worst abs(Sdd12) was -38.02 dB and -37.70 dB (both seed 33), the mean
+  -43.76 dB and -42.95 dB, and sigma 1.71 dB and 1.39 dB. No sample was above -30 dB. The same
+  200 seeds at the two cold lot skews (``signoff sim signoff/remneut.toml sparam --corner
+  skew_under_cold,skew_over_cold --samples 200``, summarised by benches/mismatch.tcl) gave
+  -30.70 dB at skew_under_cold (seed 33) and -31.56 dB at skew_over_cold (seed 103), means of
+  -33.16 dB and -34.66 dB and sigmas of 0.91 dB and 1.47 dB, again none above -30 dB. The cold
+  skews keep the least margin, 0.7 dB at their worst seed.
 
 Fitting the compression sweep for the model
 -------------------------------------------
@@ -269,8 +277,8 @@ of such a fit bottoms out near -9 dBm and then rises, to 6.7 dB above the small-
 -4 dBm for the fit to -12 dBm. We therefore stop the range at the first step 1.5 dB down, which
 holds P1dB with half a dB to spare. At fast_cold, skew_over_cold and skew_over_hot the gain
 falls more gently, and the free fit over that range has no slope zero (at fast_cold none from
-0.9 to 3.1 dB of compression has one). There the fit is redone with k5 on the bound 9 k3^2 / 20, where the slope just touches zero. At fast_cold that
-fit leaves 0.032 dB rms and 0.091 dB at worst over its range, against 0.006 dB rms for the free
+0.9 to 3.1 dB of compression has one). There the fit is redone with k5 on the bound
+9 k3^2 / 20, where the slope just touches zero. At fast_cold that fit leaves 0.032 dB rms and 0.091 dB at worst over its range, against 0.006 dB rms for the free
 fit that has no peak. Past the range, the clamped model compresses harder than the transistors,
 whose gain at fast_cold falls by only about 0.29 dB a dB at the end of the sweep.
 
@@ -297,3 +305,25 @@ step gave an IIP3 of -10.5 dBm against -6.6 to -7.0 dBm. The deck now starts at 
 -35 to -25 dBm a tone it gives -6.78 dBm, beside -6.81 dBm from the model at typical, and an IM3
 slope of 3.04 (``make iip3``). Over the eight corners the model gives -4.60 dBm (slow_hot) to
 -8.92 dBm (skew_over_cold).
+
+Model bench under the replica fault
+-----------------------------------
+
+The first run of the replica_size_model fault gave no value at three corners, so signoff could
+not count the fault as caught. The fit looked for the step where the gain falls 1 dB, and with
+the replica drawn as eight units the gain never fell that far between -30 and -10 dBm. At
+fast_cold it rose instead, from 9.91 to 11.54 dB, because the pair's current grows with drive
+when it is starved. The fit now takes the whole sweep when the gain never falls by 1.5 dB. A
+sweep that gives no peak even on the bound still stops the bench, as before. On the stored runs
+of that fault the new fit gave k3 of +30.2 per V^2 and k5 of -1027 per V^4 at fast_cold, so the
+model expands and then clamps as the transistors did.
+
+Fault builds side by side
+-------------------------
+
+With three planted faults, signoff built their copies at the same time and every build failed
+inside the kit's PCell library (FileNotFoundError on /tmp/via_stack_code_pre.py, then
+AttributeError on via_stack). The library writes each preprocessed module under a fixed name in
+the temporary folder and deletes it after loading, so concurrent KLayout runs remove each
+other's files. The Makefile now gives KLayout a TMPDIR inside each copy's build folder.
+

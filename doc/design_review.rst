@@ -142,13 +142,16 @@ unless they say schematic.
      - A circuit fault on a drawn device patches its schematic and layout/remneut_core.py
        together (for the pair, cells/draw_schematics.tcl and the typed-out sheet), and its
        build rebuilds the netlists and the GDS.
-     - The fault cn_own_base in remneut.toml. The replica fault comes with the model.
+     - The faults cn_own_base and replica_size in remneut.toml. The replica fault patches
+       cells/remneut_mirror.sch and the layout script, and its GDS passes DRC and LVS against
+       its own schematic (a ``signoff run --only drc,lvs`` of a patched copy).
    * - L3
      - No model figure can catch a circuit fault, because the model's gain follows the same
        netlist.
      - serious
-     - The model bench will print the model's own gain, held to 10 dB by a row of the project.
-     - Comes with the model; listed in signoff/pending.
+     - The model bench prints the model's own gain, held to 10 dB at every corner by the row
+       model_gain of remneut.toml.
+     - The fault replica_size_model, the same patch as replica_size, aimed at model_gain.
    * - L4
      - A step of the reference read at the pair current hides the mirror loop's ring.
      - serious
@@ -176,5 +179,6 @@ unless they say schematic.
    * - L7
      - The model bench reruns compression and function, about 4 CPU minutes a corner.
      - minor
-     - Budgeted with the model.
-     - Comes with the model; CPU times are recorded with each landing.
+     - The bench runs its four decks one after another on one thread. It took 139 to 163 s of
+       one core a corner in ``make iip3``, inside the budget.
+     - CPU times are recorded with each landing.

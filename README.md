@@ -39,75 +39,15 @@ ends of the lower row, the feed resistors below their own base ports, and Cdec t
 | vdd | supply | 1.14 to 1.26 V, at the output coil's centre tap |
 | vss | supply | ground and substrate |
 
-## Real-number model
-
-model/remneut.sv is a real-number SystemVerilog model of the amplifier for system simulation.
-At each rising edge of clk it takes the differential input x, adds input-referred noise and
-drives
-
-    vout = G (x + k3 x^3 + k5 x^5)
-
-Past the first input where the slope of the polynomial reaches zero, the output holds its peak
-value, so it never turns back. The input is the incident wave across a matched 100 ohm
-differential port (half the source emf) and the output is the voltage across a 100 ohm
-differential load, so 20 log10(vout / vin) is Sdd21. The noise is a seeded Gaussian
-(`$dist_normal`) of variance (F - 1) k 290 K x 100 ohm x fs / 2 per sample, which is the added
-noise that the noise figure sets, spread over the Nyquist band. Icarus 13 compiles it with
-`iverilog -g2012`.
-
-| Port | Direction | Function |
-|---|---|---|
-| clk | in | sample clock at SAMPLE_RATE |
-| inp, inn | in, real | differential input in V, taken as inp - inn |
-| outp, outn | out, real | +vout/2 and -vout/2, 0.0 until the first clock edge |
-
-| Parameter | Default | Function |
-|---|---|---|
-| GAIN_DB | 15.0 | small-signal gain G, dB |
-| NF_DB | 3.0 | noise figure, dB |
-| K1 | 1.0 | linear coefficient, 1 after normalisation |
-| K3 | 0.0 | third-order coefficient over the linear one, 1/V^2 |
-| K5 | 0.0 | fifth-order coefficient over the linear one, 1/V^4 |
-| SAMPLE_RATE | 1e12 | rate of clk in Hz, which sets the noise per sample |
-| SEED | 1 | seed of the noise |
-| NOISE_ON | 1 | 0 turns the noise off |
-
-The model bench (model/bench.tcl, the `model` command bench of remneut.toml) sets the model
-from the transistors at each corner. It derives four decks from benches/sparam.spice,
-noise.spice, function.spice and compression.spice, with the amplifier include replaced by the
-corner's header, the extracted netlist, spice/remneut.spice and benches/supplies.spice, and runs
-them one at a time. G is Sdd21 at 24.125 GHz, F comes from the noise deck, and k3 and k5 come from
-the fit below. Icarus then runs model/remneut_tb.sv twice: the function bench's tone (-40 dBm
-available at 24.125 GHz, 1544 whole cycles, noise on) and two tones of -30 dBm each at 24.1 and
-24.15 GHz with the noise off.
-
-| Figure | Meaning |
-|---|---|
-| gain_db | the model's gain on the tone |
-| gain_error_db | magnitude of gain_db less the transistors' transient gain on the same tone (function deck, DFT of benches/function.tcl) |
-| iip3_dbm | two-tone IIP3 of the model, Pin + (P_fund - P_IM3) / 2 on the weaker side |
-| transistor_gain_db, sdd21_set_db, nf_set_db | the transient gain, and the gain and noise figure given to the model |
-| k3_per_v2, k5_per_v4 | fitted coefficients |
-| fit_rms_db, fit_max_db | rms and largest gain residual of the fit over its range |
-| fit_bounded | 1 where the fit was redone on the bound k5 = 9 k3^2 / 20 |
-
-The fit (model/fit.tcl) takes the describing function of y = a1 x + a3 x^3 + a5 x^5,
-A_out / A = a1 + (3/4) a3 A^2 + (5/8) a5 A^4, by linear least squares, and gives k3 = a3 / a1
-and k5 = a5 / a1. A is the incident amplitude of each compression step. The range runs from
--30 dBm to the first step whose gain is 1.5 dB below the first step's, so it holds P1dB with
-half a dB to spare. Where the free fit has no input at which the slope reaches zero, its gain
-would rise again past the sweep, so the fit is redone with k5 on the bound 9 k3^2 / 20, where
-the slope just reaches zero. `tclsh model/fit.tcl RUN_FOLDER` (a folder with compression.dat and
-compression.txt) or `tclsh model/fit.tcl POST_LOG` (the compression post's output) prints the
-fit alone.
-
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
-`signoff run signoff/remneut.toml` on the commit that adds this table, run in the development
-session. The core (pair, feed and mirror) is the extracted layout. The matching networks hold
-the coil models and are never drawn, so they stay schematic, and signoff labels every row
-"met on the schematic" for that reason. 2 fF of estimated wire load sits on each core port.
+`signoff run signoff/remneut.toml` (run by `make check`) on the commit that adds the datasheet.
+The core (pair, Cn, feed and mirror) is the extracted layout. The matching networks hold the
+coil models and are never drawn, so they stay schematic, and signoff labels every row "met on
+the schematic" for that reason. 2 fF of estimated wire load sits on each core port. The model
+rows come from the model bench in the same run, which sets the real-number model from the
+extracted core at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -124,47 +64,32 @@ the coil models and are never drawn, so they stay schematic, and signoff labels 
 | Transient gain, typical | at least 10 dB | 15.02 dB | typical |
 | Transient gain, every corner | at least 10 dB | 11.39 dB | slow_hot |
 | Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.40 % | fast_cold |
-| Model gain error | at most 0.5 dB | 0.26 dB | slow_hot |
+| Model gain error against the transistors | at most 0.5 dB | 0.26 dB | slow_hot |
 | Model gain | at least 10 dB | 11.65 dB | slow_hot |
 | Noise figure, stretch | at most 4.5 dB | 4.26 dB | slow_hot |
 | Model IIP3, stretch | at least -10 dBm | -6.81 dBm | typical |
 
-The three model rows come from `make iip3` (the model bench through `signoff sim` at every
-corner) in the model's own development session, not from the run above.
-
-At the four locked corners alone the worst isolation is -41.38 dB (slow_hot) and the least K is
-12.37 (fast_cold).
+Every row is met. The datasheet, doc/datasheet.rst, gives every figure at every corner, the
+operating point with what the bench reference delivers, the 200-seed isolation spread, the
+model's parameters and the dynamic-range budget, with the plots.
 
 `signoff run signoff/remneut_core.toml` judges the core alone: zero DRC errors, an LVS match,
 its extraction, and its differential reverse transfer between 50 ohm ports at the bases and
 collectors (core_isolation, at most -30 dB; from -45.02 dB at fast_cold to -38.91 dB at
-slow_hot on the extracted core, in the same session's run). The extraction holds 119.3 fF of
-wiring capacitance in all. It puts 16.2 fF on each base and 23.9 fF on each collector,
-0.40 fF from each collector to its own base and 0.90 to 0.93 fF to the opposite base, beside
-Cn of 13.4 fF.
+slow_hot on the extracted core). The extraction holds 119.3 fF of wiring capacitance in all. It
+puts 16.2 fF on each base and 23.9 fF on each collector, 0.40 fF from each collector to its own
+base and 0.90 to 0.93 fF to the opposite base, beside Cn of 13.4 fF.
 
-### Mismatch spread
+## Real-number model
 
-`make mismatch` takes 200 fixed seeds in place of the row's 20 at the two corners of
-isolation_mismatch, on the extracted core. In the development session it gave the figures
-below in 87 s of wall time at -j 2. No sample came near the limit.
-
-| Corner | Worst \|Sdd12\| | Seed | Mean | Sigma | Samples above -30 dB |
-|---|---|---|---|---|---|
-| typical | -38.02 dB | 33 | -43.76 dB | 1.71 dB | 0 of 200 |
-| slow_cold | -37.70 dB | 33 | -42.95 dB | 1.39 dB | 0 of 200 |
-
-### Plots
-
-The plots show every corner of remneut.toml, the four locked corners as solid lines and the lot
-skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit as a black dashed line.
-The S-parameters come from the Touchstone files of `make touchstone` (extracted core), and the
-gain from the compression bench, with each corner's input P1dB circled.
-
-![Sdd21](doc/figures/sdd21.png)
-![Sdd12](doc/figures/sdd12.png)
-![Sdd11](doc/figures/sdd11.png)
-![Gain compression](doc/figures/compression.png)
+model/remneut.sv is a real-number SystemVerilog model with a differential real input and
+output and a sample clock. Its gain and noise figure are set from the sparam and noise benches
+at each corner, and its compression is a fifth-order odd polynomial fitted to the compression
+bench's power sweep. The model bench (model/bench.tcl) runs those transistor decks and the
+function deck on the extracted core through signoff's header and netlist, fits, and runs the
+model in Icarus on the function bench's -40 dBm tone and on two tones at 24.1 and 24.15 GHz.
+It prints gain_db, gain_error_db and iip3_dbm. The datasheet gives its ports, parameters and
+fit. `tclsh model/fit.tcl RUN_FOLDER` prints the fit of one compression run alone.
 
 ## Use
 
@@ -217,10 +142,28 @@ mixed-mode curves from the Touchstone files, reads the compression steps from ea
 post.log and calls gnuplot (Debian's gnuplot-nox) with doc/figures/datasheet.gp. The data for
 gnuplot stays in build/plots.
 
+## Planted faults
+
+| Fault | Configuration | Patch | Must fail |
+|---|---|---|---|
+| cn_own_base | remneut.toml | Cn1 to the base of its own side, in the pair's script and sheet and in the layout script | isolation |
+| replica_size | remneut.toml | the replica QR as eight units, in the mirror sheet and the layout script | gain |
+| replica_size_model | remneut.toml | the same patch | the model's own gain (model_gain) |
+| cn_layout_size | remneut_core.toml | Cn1 drawn at another size in the layout script alone | LVS |
+
+Each circuit fault rebuilds the netlists and the GDS, so the extracted netlist that the rows
+simulate carries it. `signoff run` plants each in a copy and requires it to be caught.
+
 ## Open items
 
-signoff/pending lists what is not built yet: the datasheet and the planted replica fault that
-goes with the model. Every other row of remneut.toml and remneut_core.toml is met.
+signoff/pending holds one row, kit_drc_spacing, which starts with 'tool:'. The kit's KLayout
+DRC deck misses the wide-line spacing rules where both lines are wide, and its LU.b flags an N+
+shape only when all of it lies beyond 20 um. layout/rules.py measures both rules as the
+specification words them, and `make check` runs it on the core.
+
+Not simulated: the wiring's resistance and inductance (the extraction is capacitance only, and
+no EM run was made), and oscillation beyond K, the common-mode return ratio and the function
+transient. A gain-switch path for near targets is not built.
 
 ## Tools
 
@@ -230,6 +173,7 @@ goes with the model. Every other row of remneut.toml and remneut_core.toml is me
 - ngspice 45 with the kit's OSDI models, xschem 3.4, KLayout 0.30 with the kit's PCells, and
   the IHP SG13G2 kit under PDK_ROOT (/opt/pdk).
 - The KLayout Python module (klayout.db) under PYTHON_EXE, for layout/rules.py and its tests.
+- Icarus Verilog 13 (iverilog, vvp) for the model bench and the model's tests.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
 - gnuplot with the pngcairo terminal (Debian's gnuplot-nox) for `make plots` only, which CI
@@ -246,4 +190,4 @@ goes with the model. Every other row of remneut.toml and remneut_core.toml is me
 | model/ | remneut.sv (the real-number model), its testbench, the fit, the model bench, the IIP3 sweep |
 | signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, pending |
 | tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
-| doc/ | design_review.rst, design_notes.rst, figures/ |
+| doc/ | datasheet.rst, design_review.rst, design_notes.rst, figures/ with the script that writes the plots |
