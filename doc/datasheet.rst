@@ -41,9 +41,10 @@ at typical, 0.98 V at slow_cold). The pair copies iref eight times a side, so ea
 7.5 mA at the nominal reference. Power includes the reference branch.
 
 The benches feed iref from a PMOS mirror of the kit (sg13_lv_pmos, 480 um by 1 um) on its own
-supply at the corner's vdd. At low supply and cold its output device is left with little
-drain-source voltage, so it delivers less than 0.9375 mA. The table gives what it delivers
-and what the pair draws, from the function bench (transient window before the tone).
+supply at the corner's vdd. At 1.14 V its output device is left with less than 0.18 V of
+drain-source voltage, so it delivers less than 0.9375 mA. The table gives what it delivers and
+what the pair draws, from the function bench of the sign-off run named under Performance (the
+transient window before the tone), on the extracted core.
 
 ==================  ========  ==========  ========  ======  ==========  =====
 Corner              iref      Pair, a     Ratio     vbias   Reference   Power
@@ -71,7 +72,8 @@ Each figure is the worst over the band where the row takes a band. Gain, isolati
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
 bench. The figures come from ``signoff run signoff/remneut.toml``,
-run by ``make check`` on the commit that adds this datasheet.
+run by ``make check`` on the commit that adds this datasheet. The clean-clone CI run of that
+commit wrote the same figures.
 
 Locked corners, extracted core (IIP3 from the model):
 

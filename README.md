@@ -42,7 +42,8 @@ ends of the lower row, the feed resistors below their own base ports, and Cdec t
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
-`signoff run signoff/remneut.toml` (run by `make check`) on the commit that adds the datasheet.
+`signoff run signoff/remneut.toml` (run by `make check`) on the commit that adds the datasheet,
+whose clean-clone CI run gave the same figures.
 The core (pair, Cn, feed and mirror) is the extracted layout. The matching networks hold the
 coil models and are never drawn, so they stay schematic, and signoff labels every row "met on
 the schematic" for that reason. 2 fF of estimated wire load sits on each core port. The model
