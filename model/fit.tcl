@@ -44,30 +44,7 @@ proc modelfit::checkSweep {powers gains} {
     rfpost::checkRising $powers "sweep power" 1
 }
 
-# Lines "# step P dBm gain G dB ..." as the compression post prints them
-proc modelfit::readPostLog {path} {
-    set powers {}
-    set gains {}
-    set lineNumber 0
-    foreach line [rfpost::readLines $path] {
-        incr lineNumber
-        if {![string match "# step*" [string trim $line]]} {
-            continue
-        }
-        if {![regexp {^\s*#\s+step\s+(\S+)\s+dBm\s+gain\s+(\S+)\s+dB} $line -> power gain]} {
-            rfpost::fail "[file tail $path] line $lineNumber: cannot read step \"[string trim $line]\""
-        }
-        lappend powers [rfpost::number $power "[file tail $path] line $lineNumber power"]
-        lappend gains [rfpost::number $gain "[file tail $path] line $lineNumber gain"]
-    }
-    if {![llength $powers]} {
-        rfpost::fail "[file tail $path]: no step lines"
-    }
-    checkSweep $powers $gains
-    list $powers $gains
-}
-
-# compression.dat and compression.txt of a run folder, through the compression post's own steps
+# compression.txt and compression.dat of a compression or model bench run
 proc modelfit::readRunFolder {folder} {
     set params [rfpost::readParams [file join $folder compression.txt]]
     set f0 [rfpost::positiveParam $params f0]
@@ -433,19 +410,14 @@ proc modelfit::dft {samples rate frequency} {
 }
 
 # COMMAND LINE
-# tclsh model/fit.tcl POST_LOG | RUN_FOLDER
+# tclsh model/fit.tcl RUN_FOLDER, a folder of the compression or model bench
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     rfpost::run fit {
         if {[llength $argv] != 1} {
-            rfpost::fail "usage: tclsh model/fit.tcl POST_LOG | RUN_FOLDER"
+            rfpost::fail "usage: tclsh model/fit.tcl RUN_FOLDER"
         }
-        set source [lindex $argv 0]
-        if {[file isdirectory $source]} {
-            lassign [modelfit::readRunFolder $source] powers gains
-        } else {
-            lassign [modelfit::readPostLog $source] powers gains
-        }
+        lassign [modelfit::readRunFolder [lindex $argv 0]] powers gains
         set fit [modelfit::compressionFit $powers $gains]
         set a3 [expr {[dict get $fit a1] * [dict get $fit k3]}]
         rfpost::note [format "fit from %.2f to %.2f dBm, %d points" \

@@ -92,13 +92,27 @@ proc sweep {a1 k3 k5 {last -10}} {
     list $powers $gains
 }
 
-proc postLog {path powers gains} {
-    set text ""
-    foreach power $powers gain $gains {
-        append text [format "# step %6.2f dBm gain %7.3f dB coll %8.3f mV\n" $power $gain 100.0]
+# A compression run folder at f0 = 1 GHz, 16 samples a cycle, with the describing-function gain
+# of a1 x + a3 x^3 + a5 x^5 at each 1 dB step from -30 to -10 dBm
+proc runFolder {name a1 k3 k5} {
+    set path [folder $name]
+    writeText [file join $path compression.txt] \
+        "f0 1e9\nt0 0\nstep 20e-9\nsettle 0.5\np_first -30\np_step 1\ncount 21\n"
+    set text " time v(emf) v(out) v(coll)\n"
+    set dt [expr {1.0 / 16e9}]
+    for {set n 0} {$n <= 21 * 320} {incr n} {
+        set t [expr {$n * $dt}]
+        set power [expr {-30.0 + min($n / 320, 20)}]
+        set emf [expr {sqrt(8.0 * 100.0 * pow(10.0, $power / 10.0) * 1e-3)}]
+        set amplitude [expr {$emf / 2.0}]
+        set u [expr {$amplitude * $amplitude}]
+        set out [expr {$amplitude * $a1 * (1.0 + 0.75 * $k3 * $u + 0.625 * $k5 * $u * $u)}]
+        set phase [expr {sin(2.0 * $rfpost::pi * 1e9 * $t)}]
+        append text [format " %.9e %.9e %.9e %.9e\n" $t [expr {$emf * $phase}] [expr {$out * $phase}] \
+            [expr {0.1 * $phase}]]
     }
-    append text "gain_ss_db = [format %.4f [lindex $gains 0]]\n"
-    writeText $path $text
+    writeText [file join $path compression.dat] $text
+    return $path
 }
 
 proc runScript {script arguments} {
@@ -192,38 +206,33 @@ test fit-6 {the peak of the clamped polynomial} -body {
 } -match near -result [near [list [expr {sqrt(1.0 / 90.0)}] [expr {sqrt(1.0 / 90.0)}] 0.0 0.0 \
     [expr {sqrt((90.0 + sqrt(8100.0 + 6000.0)) / 3000.0)}]] 1e-12]
 
-test fit-7 {a sweep from the post's log and the command line} -body {
-    lassign [sweep 5.7 -30.0 300.0] powers gains
-    set path [file join $scratch post.log]
-    postLog $path $powers $gains
+test fit-7 {a run folder through the command line} -body {
+    set path [runFolder run7 5.7 -30.0 300.0]
     lassign [runScript [file join $root model fit.tcl] [list $path]] status out err
     set found [figures $out]
-    # the log holds gains to 1 mdB
-    list $status [expr {abs([dict get $found k3] + 30.0) < 0.05}] [expr {abs([dict get $found k5] - 300.0) < 2.0}] \
-        [dict get $found cubic_iip3_dbm]
-} -match near -result [near {0 1 1 -6.53} 0.01]
+    list $status [dict get $found a1_db] [dict get $found k3] [dict get $found k5] [dict get $found cubic_iip3_dbm]
+} -match near -result [near [list 0 [expr {20.0 * log10(5.7)}] -30.0 300.0 -6.53] 0.01]
 
 # SWEEP INPUT THAT MUST FAIL
-test input-1 {missing log and missing run folder files} -body {
-    list [errorOf {modelfit::readPostLog [file join $scratch absent.log]}] \
-        [errorOf {modelfit::readRunFolder [folder empty_run]}]
-} -match glob -result {{absent.log: file not found in *} {compression.txt: file not found in *}}
+test input-1 {missing files of a run folder} -body {
+    set noData [runFolder run_no_data 5.7 -30.0 0.0]
+    file delete [file join $noData compression.dat]
+    lassign [runScript [file join $root model fit.tcl] [list [file join $scratch absent_run]]] status out err
+    list [errorOf {modelfit::readRunFolder [folder empty_run]}] [errorOf {modelfit::readRunFolder $noData}] \
+        $status [string match {*compression.txt: file not found*} $err]
+} -match glob -result {{compression.txt: file not found in *} {compression.dat: file not found in *} 1 1}
 
-test input-2 {empty log and a log with no steps} -body {
-    set empty [file join $scratch empty.log]
-    set bare [file join $scratch bare.log]
-    writeText $empty ""
-    writeText $bare "gain_ss_db = 15.0\n"
-    list [errorOf {modelfit::readPostLog $empty}] [errorOf {modelfit::readPostLog $bare}]
-} -result {{empty.log: no step lines} {bare.log: no step lines}}
-
-test input-3 {garbled step lines} -body {
-    set path [file join $casesDir garbled_steps.log]
-    set nan [file join $scratch nan.log]
-    writeText $nan "# step -30.00 dBm gain 15.0 dB\n# step -29.00 dBm gain nan dB\n"
-    list [errorOf {modelfit::readPostLog $path}] [errorOf {modelfit::readPostLog $nan}]
-} -result {{garbled_steps.log line 3: cannot read step "# step -28.00 dBm gain dB coll 102.165 mV"}\
-    {nan.log line 2 gain: "nan" is not a finite number}}
+test input-2 {garbled data in a run folder} -body {
+    set garbled [runFolder run_garbled 5.7 -30.0 0.0]
+    file copy -force [file join $casesDir garbled_row.dat] [file join $garbled compression.dat]
+    set nan [runFolder run_nan 5.7 -30.0 0.0]
+    set text [readText [file join $nan compression.dat]]
+    set lines [split $text \n]
+    lset lines 100 " [lindex [lindex $lines 100] 0] nan 0.0 0.0"
+    writeText [file join $nan compression.dat] [join $lines \n]
+    list [errorOf {modelfit::readRunFolder $garbled}] [errorOf {modelfit::readRunFolder $nan}]
+} -result {{compression.dat line 3: 6 fields, header has 3}\
+    {compression.dat line 101 column v(emf): "nan" is not a finite number}}
 
 test input-4 {too few points, powers out of order, an expanding sweep} -body {
     lassign [sweep 5.7 -30.0 0.0] powers gains
