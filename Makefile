@@ -5,11 +5,11 @@ PYTHON_EXE ?= python3
 
 CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out
+CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out remneut_step_base remneut_step_port
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop model
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners plots iip3 clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record plots iip3 synth cosim clean
 
 all: typical
 
@@ -35,6 +35,24 @@ build/gds/remneut_core.gds: layout/remneut_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd output=$@
 
+# GAIN CONTROL LOGIC
+# abc hangs under a long TMPDIR.
+synth: build/rtl/remneut_gain_ctrl.v
+
+build/rtl/remneut_gain_ctrl.v: rtl/remneut_gain_ctrl.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp SYNTH_DIR=$(@D) yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
+
+# The modechange bench runs the netlist in Icarus through d_cosim. The kit's cell models carry
+# zero delays, and their specify blocks only draw Icarus's "sorry" notes, which are dropped.
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+cosim: build/rtl/remneut_gain_ctrl_cosim.vvp
+
+build/rtl/remneut_gain_ctrl_cosim.vvp: build/rtl/remneut_gain_ctrl.v benches/modechange_cosim.v
+	set -o pipefail; iverilog -g2012 -gno-specify -s remneut_gain_ctrl_cosim -o $@ benches/modechange_cosim.v $< \
+	  -l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v 2>&1 \
+	  | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
+
 figures: doc/figures/remneut_core.png plots
 
 doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
@@ -45,7 +63,7 @@ doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
 # One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
 # a shared or small machine.
 TYPICAL_JOBS ?= $(words $(BENCHES))
-typical: netlist gds
+typical: netlist gds synth cosim
 	@mkdir -p build/typical
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(TYPICAL_JOBS) > build/typical/benches.txt 2>&1 || status=1; \
@@ -66,7 +84,7 @@ rules: gds
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
 
 # SIGN-OFF
-check: test netlist gds rules
+check: test netlist gds rules synth cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -148,6 +166,18 @@ iip3: netlist gds
 	cat build/records/iip3_model.txt build/records/iip3_twotone.txt build/records/iip3.sweep > build/records/iip3.txt
 	@rm build/records/iip3.sweep
 	@cat build/records/iip3.txt
+
+# COMPRESSION STEP RECORD, OUTSIDE CI
+# The bench's 5 ns power steps against 40 ns steps, which read the settled gain, at typical and
+# at the corner with the lowest P1dB.
+compression-record: netlist gds
+	@mkdir -p build/records
+	signoff sim $(CONFIG) compression --corner typical,skew_over_cold -j $(JOBS) --out build/signoff/steps_short
+	signoff sim $(CONFIG) compression --corner typical,skew_over_cold --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long
+	tclsh benches/compression_record.tcl \
+	  typical build/signoff/steps_short/spec/compression/typical build/signoff/steps_long/spec/compression/typical_step_4e-08 \
+	  skew_over_cold build/signoff/steps_short/spec/compression/skew_over_cold build/signoff/steps_long/spec/compression/skew_over_cold_step_4e-08 \
+	  | tee build/records/compression_steps.txt
 
 clean:
 	rm -rf build

@@ -3,4 +3,7 @@
 .include ../spice/remneut.spice
 .include supplies.spice
 
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+* GAIN STATE
+.param lowgain=0
+Vlowgain lowgain 0 dc {lowgain*vdd}
+Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd 0 remneut

@@ -23,6 +23,13 @@ Vcoll coll 0 dc 1.2 ac 0
 Cwire_base base 0 4f
 Cwire_coll coll 0 4f
 
+* STEP BRANCHES
+* Both ends of each branch sit on one common-mode node, so only the channel's hold resistors and
+* junctions load it. The shorted input port needs no port branch.
+Xstep_base base base lowgain 0 remneut_step_base
+Xstep_port25 port25 port25 lowgain 0 remneut_step_port
+Xstep_portopen portopen portopen lowgain 0 remneut_step_port
+
 * INPUT NETWORK: 25 OHM, OPEN, SHORT
 Xin25 port25 port25 drive25 drive25 0 remneut_match_in
 Rin25 port25 0 25

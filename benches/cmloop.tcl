@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] rfpost.tcl]
+source [file join [file dirname [file normalize [info script]]] post_loops.tcl]
 
 rfpost::run cmloop {
     set folder [rfpost::folder $argv]

@@ -2,8 +2,17 @@ remneut input 1 dB compression from transient power steps at 24.125 GHz
 .include amplifier.spice
 
 * POWER STEPS
-* 1 dB steps of 10 ns from -30 dBm available at 30 ns; emf peak = sqrt(8 * 100 ohm * P)
-Bemf emf 0 V = u(time - 30n) * 28.28m * pow(10, floor((time - 30n)/10n)/20) * sin(2*pi*24.125e9*(time - 30n))
+* 1 dB steps from -30 dBm available at 30 ns, or from -20 dBm in the low-gain state, whose
+* P1dB lies about 13 dB higher. emf peak = sqrt(8 * 100 ohm * P)
+.param step=5n
+.param count=21
+.param p_first={lowgain > 0.5 ? -20 : -30}
+.param emf_first={sqrt(0.8 * pow(10, p_first/10))}
+.param t_stop={30n + count*step}
+.csparam step={step}
+.csparam count={count}
+.csparam p_first={p_first}
+Bemf emf 0 V = u(time - 30n) * {emf_first} * pow(10, floor((time - 30n)/{step})/20) * sin(2*pi*24.125e9*(time - 30n))
 Esourcep emfp 0 emf 0 0.5
 Esourcen emfn 0 emf 0 -0.5
 Rsourcep emfp rfinp 50
@@ -14,18 +23,19 @@ Eout out 0 rfoutp rfoutn 1
 Ecoll coll 0 xdut.cp xdut.cn 1
 
 .save v(emf) v(out) v(coll)
+.tran 0.5p {t_stop} 0 1p
 
 .control
-tran 0.5p 240n 0 1p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata compression.dat v(emf) v(out) v(coll)
 echo "f0 24.125e9" > compression.txt
 echo "t0 30e-9" >> compression.txt
-echo "step 10e-9" >> compression.txt
+echo "step $&step" >> compression.txt
 echo "settle 0.5" >> compression.txt
-echo "p_first -30" >> compression.txt
+echo "p_first $&p_first" >> compression.txt
 echo "p_step 1" >> compression.txt
-echo "count 21" >> compression.txt
+echo "count $&count" >> compression.txt
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] rfpost.tcl]
+source [file join [file dirname [file normalize [info script]]] post_tone.tcl]
 
 rfpost::run compression {
     set folder [rfpost::folder $argv]
@@ -38,5 +38,8 @@ rfpost::run compression {
     # FIGURES
     rfpost::figure gain_ss_db [lindex $gains 0]
     rfpost::figure ip1db_dbm [rfpost::compressionPoint $powers $gains]
-    rfpost::figure coll_amp_m23_mv [expr {1e3 * [rfpost::amplitudeAtPower $powers $collAmplitudes -23.0]}]
+    # The low-gain sweep starts above -23 dBm, where the collector swing is no concern.
+    if {[lindex $powers 0] <= -23.0} {
+        rfpost::figure coll_amp_m23_mv [expr {1e3 * [rfpost::amplitudeAtPower $powers $collAmplitudes -23.0]}]
+    }
 }

@@ -30,10 +30,12 @@ Xfeed iref bp bn vss remneut_feed
 Xmirror iref rm base vss probe_mirror
 .ends probe_core
 
-.subckt probe_top rfinp rfinn rfoutp rfoutn iref vdd rm base vss
+.subckt probe_top rfinp rfinn rfoutp rfoutn iref lowgain vdd rm base vss
 Xmatch_in rfinp rfinn bp bn vss remneut_match_in
 Xcore bp bn cp cn iref rm base vss probe_core
 Xmatch_out cp cn rfoutp rfoutn vdd vss remneut_match_out
+Xstep_base bp bn lowgain vss remneut_step_base
+Xstep_port rfinp rfinn lowgain vss remneut_step_port
 Cwire_bp bp vss 2f
 Cwire_bn bn vss 2f
 Cwire_cp cp vss 2f
@@ -41,7 +43,8 @@ Cwire_cn cn vss 2f
 .ends probe_top
 
 * PROBED AMPLIFIER
-Xdut rfinp rfinn rfoutp rfoutn iref vdd rm base 0 probe_top
+Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd rm base 0 probe_top
+Vlowgain lowgain 0 dc 0
 
 * SOURCE AND LOAD
 Rsourcep rfinp 0 50

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] rfpost.tcl]
+source [file join [file dirname [file normalize [info script]]] post_tone.tcl]
+source [file join [file dirname [file normalize [info script]]] post_response.tcl]
 
 rfpost::run loopprobe {
     set folder [rfpost::folder $argv]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] rfpost.tcl]
+source [file join [file dirname [file normalize [info script]]] post_spread.tcl]
 
 set row isolation_mismatch
 set bench sparam

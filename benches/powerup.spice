@@ -7,7 +7,8 @@ Vdd vdd 0 dc 0 pwl(0 0 20n {vdd})
 Vddref vddref 0 dc 0 pwl(0 0 20n {vdd})
 Xreference irefsrc vddref 0 bench_reference ramp_from=0 ramp_time=20n
 Vref irefsrc iref dc 0
-Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut
+Vlowgain lowgain 0 dc 0
+Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd 0 remneut
 Rsourcep rfinp 0 50
 Rsourcen rfinn 0 50
 Rloadp rfoutp 0 50

@@ -6,7 +6,7 @@ if [ $# -ne 1 ]; then
   exit 2
 fi
 
-cells="remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out"
+cells="remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out remneut_step_base remneut_step_port"
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1" || exit 1
 out=$(cd "$1" && pwd)

@@ -11,6 +11,7 @@ S {}
 E {}
 L 4 -140 -60 -120 -60 {}
 L 4 -140 -20 -120 -20 {}
+L 4 -140 20 -120 20 {}
 L 4 -140 60 -120 60 {}
 L 4 120 -60 140 -60 {}
 L 4 120 -20 140 -20 {}
@@ -25,11 +26,13 @@ B 5 -142.5 -22.5 -137.5 -17.5 {name=rfinn dir=in sim_pinnumber=2}
 B 5 137.5 -62.5 142.5 -57.5 {name=rfoutp dir=out sim_pinnumber=3}
 B 5 137.5 -22.5 142.5 -17.5 {name=rfoutn dir=out sim_pinnumber=4}
 B 5 -142.5 57.5 -137.5 62.5 {name=iref dir=in sim_pinnumber=5}
-B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout sim_pinnumber=6}
-B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout sim_pinnumber=7}
+B 5 -142.5 17.5 -137.5 22.5 {name=lowgain dir=in sim_pinnumber=6}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout sim_pinnumber=7}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout sim_pinnumber=8}
 T {rfinp} -115 -67.5 0 0 0.2 0.2 {}
 T {rfinn} -115 -27.5 0 0 0.2 0.2 {}
 T {iref} -115 52.5 0 0 0.2 0.2 {}
+T {lowgain} -115 12.5 0 0 0.2 0.2 {}
 T {rfoutp} 115 -67.5 0 1 0.2 0.2 {}
 T {rfoutn} 115 -27.5 0 1 0.2 0.2 {}
 T {vdd} -10 -95 0 0 0.2 0.2 {}

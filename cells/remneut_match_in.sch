@@ -4,16 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {Cshp, Cshn 11.5 x 11.5 um, 200 fF.
+T {Cshp, Cshn 10.9 x 10.9 um, 180 fF.
 With Lin they transform the 50 ohm
-port down to the base resistance.} -420 220 0 0 0.3 0.3 {}
+port down to the base resistance.
+The port step branch adds its off
+capacitance to them.} -420 220 0 0 0.3 0.3 {}
 T {Cbp, Cbn 20 x 20 um, 603 fF.
 The DC block is -11 ohm at
 24 GHz, which Lin absorbs.} -100 220 0 0 0.3 0.3 {}
-T {Lp, Ln 590 pH (Lin), Q 12. Lin
+T {Lp, Ln 560 pH (Lin), Q 12. Lin
 series-resonates the extracted base
-capacitance a little above 24 GHz,
-so the slow corners stay matched.} 160 220 0 0 0.3 0.3 {}
+capacitance and the base step
+branch's off capacitance. 560 pH
+sets Sdd11 about equal at slow_hot
+and fast_cold.} 160 220 0 0 0.3 0.3 {}
 N -400 0 -200 0 {lab=rfp}
 N -200 0 -30 0 {lab=rfp}
 N 30 0 120 0 {lab=xp}
@@ -33,14 +37,14 @@ C {opin.sym} 500 400 0 0 {name=p4 lab=bn}
 C {iopin.sym} -400 560 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 30 0 0 {name=Cshp
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -200 430 0 0 {name=Cshn
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=10.9e-6
+l=10.9e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 0 3 1 {name=Cbp
@@ -56,10 +60,10 @@ l=20e-6
 m=1
 spiceprefix=X}
 C {cells/coil.sym} 240 0 3 1 {name=Lp
-l=590p
+l=560p
 spiceprefix=X}
 C {cells/coil.sym} 240 400 3 1 {name=Ln
-l=590p
+l=560p
 spiceprefix=X}
 C {lab_pin.sym} -200 60 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=xp}

@@ -327,3 +327,95 @@ AttributeError on via_stack). The library writes each preprocessed module under 
 the temporary folder and deletes it after loading, so concurrent KLayout runs remove each
 other's files. The Makefile now gives KLayout a TMPDIR inside each copy's build folder.
 
+
+Compression steps of 5 ns
+-------------------------
+
+The compression transient ran three times a corner in CI (the compression bench, the model bench
+and the model fault), so we cut its 1 dB steps from 10 ns to 5 ns. The deck now takes the step
+length, the count and the first power as parameters, so ``make compression-record`` runs the
+same deck with 40 ns steps beside it. On the extracted core (``signoff sim`` at typical and at
+skew_over_cold, the corner with the lowest P1dB) the 5 ns steps read every gain up to the first
+step past the P1dB within 0.03 dB of the 40 ns steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, 5 ns steps
+     - P1dB, 40 ns steps
+     - Largest step difference up to the P1dB
+   * - typical
+     - -15.97 dBm
+     - -16.05 dBm
+     - +0.022 dB at -16 dBm
+   * - skew_over_cold
+     - -18.17 dBm
+     - -18.28 dBm
+     - +0.030 dB at -18 dBm
+
+The short steps read high because the bias network and the self-heating have not fully settled
+when a step is read. The difference grows with drive, to +0.067 dB (typical) and +0.083 dB
+(skew_over_cold) at -10 dBm, past the region that the row and the model's fit use. The P1dB
+reads 0.08 to 0.10 dB optimistic against the 40 ns record, which the -23 dBm row can carry
+(-18.17 dBm at the worst corner). A 5 ns run took 56 s at typical on an idle core. The 10 ns steps took 165 to 192 s a corner in
+the last CI run, with eight runs sharing the cores.
+
+Low-gain step: choice of branches
+---------------------------------
+
+We tried three ways to lower the gain by about 13 dB for near targets, each sized once at
+typical on the extracted core with the networks in schematic (scratch decks run with ``signoff
+sim``, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Step
+     - Sdd11 high / low
+     - abs(Sdd12) high / low
+     - K high / low
+     - NF high / low
+   * - Base branch alone (400 fF, about 5 ohm, 40 um switch)
+     - 13.11 dB
+     - -8.43 / -2.50 dB
+     - -45.9 / -59.0 dB
+     - 17.9 / 137
+     - 2.86 / 12.41 dB
+   * - Base and port branches
+     - 12.94 dB
+     - -14.60 / -10.84 dB
+     - -44.5 / -57.5 dB
+     - 14.8 / 191
+     - 3.02 / 12.65 dB
+   * - Switched collector-to-base feedback (603 fF, about 73 ohm, 20 um switch)
+     - 12.79 dB
+     - -11.40 / -4.18 dB
+     - -33.6 / -20.4 dB
+     - 4.05 / 2.12
+     - 2.81 / 7.19 dB
+
+A base branch alone cannot hold the match, because the port sees it through the series DC block
+and coil. Feedback from collector to base breaks the isolation even with its switch off. We
+built the two branches. With the switches on, the base branch detunes the input resonance and
+the port branch becomes a load of about 53 ohm a side across the port, so the step stays
+matched.
+
+Input network retuned for the branches' off capacitance
+--------------------------------------------------------
+
+With the switches off, the branches leave about 12 fF a side on the bases and 17 fF a side on
+the port. Added to the network as it stood, this took Sdd11 at typical from -15.6 to -9.8 dB and
+cost 0.21 dB of NF. We moved Lin from 590 to 560 pH and the port shunt capacitors from 200 to
+180 fF. NF at typical is now 3.02 dB with the branches against 3.06 dB without them (noise
+bench, extracted core), and the worst Sdd11 in the high-gain state is -10.16 dB at fast_cold with
+-10.75 dB at slow_hot, where it was -10.12 dB at slow_hot before.
+
+Short rppd sized from the sheet resistance alone
+------------------------------------------------
+
+The first branch resistors came out far above their targets in simulation, because the rppd
+model adds a head resistance of about 35 ohm um at each end, which dominates a resistor of a
+few squares. The series resistors of both branches are now sized with the head resistance
+included.

@@ -21,7 +21,19 @@ proc modelbench::environment {name} {
 # DECKS
 # Each deck is the bench's own file with its amplifier include replaced by the corner's header,
 # the extracted netlist, the top level and the supplies.
-proc modelbench::deck {source header netlist folder} {
+# The gain state that signoff gives a row's at = {lowgain = 1}, 0 where none is given
+proc modelbench::state {} {
+    if {![info exists ::env(SIGNOFF_LOWGAIN)] || $::env(SIGNOFF_LOWGAIN) eq ""} {
+        return 0
+    }
+    set value [string trim $::env(SIGNOFF_LOWGAIN)]
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        rfpost::fail "SIGNOFF_LOWGAIN is \"$value\", not 0 or 1"
+    }
+    expr {$value == 1 ? 1 : 0}
+}
+
+proc modelbench::deck {source header netlist folder {state 0}} {
     variable root
     set name [file rootname [file tail $source]]
     set lines [rfpost::readLines $source]
@@ -39,7 +51,9 @@ proc modelbench::deck {source header netlist folder} {
         ".include [file join $root spice remneut.spice]" \
         ".include [file join $root benches supplies.spice]" \
         "" \
-        "Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut"]
+        ".param lowgain=$state" \
+        "Vlowgain lowgain 0 dc {lowgain*vdd}" \
+        "Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd 0 remneut"]
     set lines [lreplace $lines $index $index {*}$top]
     set path [file join $folder model_$name.spice]
     set channel [open $path w]
@@ -98,12 +112,15 @@ rfpost::run model {
     }
     rfpost::note "corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unnamed}}]"
 
+    set state [modelbench::state]
+    rfpost::note "gain state [expr {$state ? {low} : {high}}]"
+
     # TRANSISTORS
     set start [clock milliseconds]
     set decks {}
     foreach name {sparam noise function compression} {
         dict set decks $name [modelbench::deck [file join $modelbench::root benches $name.spice] \
-            $header $netlist $folder]
+            $header $netlist $folder $state]
     }
     set log [modelbench::simulate sparam [dict get $decks sparam] $folder {}]
     set sdd21 [modelbench::printed $log sdd21_db sparam]
@@ -137,8 +154,14 @@ rfpost::run model {
         [dict get $fit first_dbm] [dict get $fit last_dbm] [dict get $fit points]]
 
     # MODEL
-    set parameters [dict create GAIN_DB $sdd21 NF_DB $nf K3 [dict get $fit k3] K5 [dict get $fit k5] \
-        SEED $modelbench::seed NOISE_ON 1]
+    # The run sets the parameter set of its own state and holds the model in that state.
+    if {$state} {
+        set parameters [dict create GAIN_DB_LOW $sdd21 NF_DB_LOW $nf K3_LOW [dict get $fit k3] \
+            K5_LOW [dict get $fit k5] LOWGAIN 1 SEED $modelbench::seed NOISE_ON 1]
+    } else {
+        set parameters [dict create GAIN_DB $sdd21 NF_DB $nf K3 [dict get $fit k3] K5 [dict get $fit k5] \
+            SEED $modelbench::seed NOISE_ON 1]
+    }
     set gain [modeltb::toneGain $folder $parameters $modelbench::toneHz $modelbench::toneDbm]
 
     # Noise is off for the two-tone run alone: at this power the IM3 products lie near the

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches rfpost.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post_tone.tcl]
 
 namespace eval modelfit {
     variable portOhms 100.0

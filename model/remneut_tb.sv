@@ -6,6 +6,12 @@ module remneut_tb #(
     parameter real    NF_DB       = 3.0,
     parameter real    K3          = 0.0,
     parameter real    K5          = 0.0,
+    parameter real    GAIN_DB_LOW = 2.0,
+    parameter real    NF_DB_LOW   = 17.0,
+    parameter real    K3_LOW      = 0.0,
+    parameter real    K5_LOW      = 0.0,
+    parameter integer LOWGAIN     = 0,       // state at the first sample
+    parameter integer SWITCH_AT   = -1,      // sample of the record where the state toggles, -1 for never
     parameter integer SEED        = 1,
     parameter integer NOISE_ON    = 1,
     parameter real    TONE1_HZ    = 24.125e9,
@@ -20,6 +26,7 @@ module remneut_tb #(
     localparam real TWO_PI = 6.283185307179586;
 
     logic   clk = 1'b0;
+    logic   lowgain = (LOWGAIN != 0);
     real    vin = 0.0;
     real    inp = 0.0;
     real    inn = 0.0;
@@ -31,9 +38,10 @@ module remneut_tb #(
 
     remneut #(
         .GAIN_DB(GAIN_DB), .NF_DB(NF_DB), .K1(1.0), .K3(K3), .K5(K5),
+        .GAIN_DB_LOW(GAIN_DB_LOW), .NF_DB_LOW(NF_DB_LOW), .K3_LOW(K3_LOW), .K5_LOW(K5_LOW),
         .SAMPLE_RATE(SAMPLE_RATE), .SEED(SEED), .NOISE_ON(NOISE_ON != 0)
     ) dut (
-        .clk(clk), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
+        .clk(clk), .lowgain(lowgain), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
     );
 
     initial begin
@@ -50,6 +58,8 @@ module remneut_tb #(
                 vin = vin + AMPLITUDE * $cos(TWO_PI * TONE2_HZ * t);
             inp = 0.5 * vin;
             inn = -0.5 * vin;
+            if (SWITCH_AT >= 0 && n == SKIP + SWITCH_AT)
+                lowgain = !lowgain;
             #HALF_PERIOD clk = 1'b1;
             #HALF_PERIOD clk = 1'b0;
             if (n >= SKIP)

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post_tone.tcl]
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 namespace eval modeltb {

@@ -3,7 +3,8 @@ namespace import ::tcltest::*
 
 set testsDir [file dirname [file normalize [info script]]]
 set projectDir [file dirname $testsDir]
-source [file join $projectDir benches rfpost.tcl]
+source [file join $projectDir benches post_touchstone.tcl]
+source [file join $projectDir benches post_tone.tcl]
 
 set tclsh [info nameofexecutable]
 set driver [file join $projectDir doc figures datasheet.tcl]

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set testsDir [file dirname [file normalize [info script]]]
 set benchesDir [file join [file dirname $testsDir] benches]
-source [file join $benchesDir rfpost.tcl]
+source [file join $benchesDir post_response.tcl]
 
 set pi [expr {acos(-1.0)}]
 set tclsh [info nameofexecutable]
@@ -266,7 +266,7 @@ test loopprobe-11 {the probed top matches remneut but for its core} -body {
     set topRest [lsearch -all -inline -not -glob $top "Xcore *"]
     set copyRest [lsearch -all -inline -not -glob $copy "Xcore *"]
     list [expr {$topRest eq $copyRest}] [llength $topRest] [llength $copy]
-} -result {1 6 7}
+} -result {1 8 9}
 
 # CLEANUP
 file delete -force $scratch

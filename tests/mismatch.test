@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set testsDir [file dirname [file normalize [info script]]]
 set benchesDir [file join [file dirname $testsDir] benches]
-source [file join $benchesDir rfpost.tcl]
+source [file join $benchesDir post_spread.tcl]
 
 set tclsh [info nameofexecutable]
 

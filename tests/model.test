@@ -15,7 +15,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 set savedEnvironment {}
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_LOWGAIN SPICE_USERINIT_DIR} {
     if {[info exists env($name)]} {
         dict set savedEnvironment $name $env($name)
         unset env($name)
@@ -372,11 +372,38 @@ test deck-1 {a deck keeps its title and takes the corner's files in place of the
     set deck [modelbench::deck [file join $root benches noise.spice] /corner/header.spice /corner/cells.spice $run]
     set lines [split [readText $deck] \n]
     set source [split [readText [file join $root benches noise.spice]] \n]
-    list [expr {[lindex $lines 0] eq [lindex $source 0]}] [lrange $lines 1 6] \
-        [expr {[lrange $lines 7 end] eq [lrange $source 2 end]}]
+    list [expr {[lindex $lines 0] eq [lindex $source 0]}] [lrange $lines 1 8] \
+        [expr {[lrange $lines 9 end] eq [lrange $source 2 end]}]
 } -result [list 1 [list ".include /corner/header.spice" ".include /corner/cells.spice" \
     ".include [file join $root spice remneut.spice]" ".include [file join $root benches supplies.spice]" \
-    "" "Xdut rfinp rfinn rfoutp rfoutn iref vdd 0 remneut"] 1]
+    "" ".param lowgain=0" "Vlowgain lowgain 0 dc {lowgain*vdd}" \
+    "Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd 0 remneut"] 1]
+
+test deck-3 {a low-gain deck sets the state parameter} -body {
+    set run [folder deck_low]
+    set deck [modelbench::deck [file join $root benches noise.spice] /corner/header.spice /corner/cells.spice $run 1]
+    lsearch -all -inline -glob [split [readText $deck] \n] ".param lowgain=*"
+} -result {{.param lowgain=1}}
+
+test state-1 {the gain state comes from SIGNOFF_LOWGAIN} -body {
+    set results {}
+    foreach value {{} 0 1 1.0} {
+        set env(SIGNOFF_LOWGAIN) $value
+        lappend results [modelbench::state]
+    }
+    unset env(SIGNOFF_LOWGAIN)
+    lappend results [modelbench::state]
+} -result {0 0 1 1 0}
+
+test state-2 {a garbled gain state fails} -body {
+    set results {}
+    foreach value {2 high -1} {
+        set env(SIGNOFF_LOWGAIN) $value
+        lappend results [errorOf {modelbench::state}]
+    }
+    unset env(SIGNOFF_LOWGAIN)
+    set results
+} -result {{SIGNOFF_LOWGAIN is "2", not 0 or 1} {SIGNOFF_LOWGAIN is "high", not 0 or 1} {SIGNOFF_LOWGAIN is "-1", not 0 or 1}}
 
 test deck-2 {a bench without the amplifier include, or with two} -body {
     set run [folder deck_bad]
@@ -409,7 +436,8 @@ test bench-2 {a failed simulation stops the bench} -body {
             unset env($name)
         }
     }
-} -match glob -result {1 {# corner unnamed} {model: ngspice sparam deck*}}
+} -match glob -result {1 {# corner unnamed
+# gain state high} {model: ngspice sparam deck*}}
 
 # MODEL IN ICARUS
 set defaults [dict create GAIN_DB 15.16 NF_DB 3.0 K3 -30.0 K5 300.0 SEED 1 NOISE_ON 1]
@@ -455,6 +483,62 @@ test icarus-5 {the first sample after the first clock is a number} -body {
     lassign [modeltb::run [folder icarus_first] [dict merge $defaults {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 0.01 SKIP 0 SAMPLES 2}]] vin vout
     string is double -strict [lindex $vout 0]
 } -result 1
+
+# LOW-GAIN STATE
+set lowSet [dict create GAIN_DB_LOW 2.16 NF_DB_LOW 17.0 K3_LOW -3.0 K5_LOW 3.0]
+
+# The low state's tone is 10 dB louder, because its noise figure of 17 dB would put a 0.03 dB
+# sigma on the gain at -40 dBm.
+test lowgain-1 {a tone gives the low state's gain, and the high state ignores the low set} -body {
+    set low [modeltb::toneGain [folder lowgain_tone] [dict merge $defaults $lowSet {LOWGAIN 1}] 24.125e9 -30.0]
+    set high [modeltb::toneGain [folder lowgain_high] [dict merge $defaults $lowSet {LOWGAIN 0}] 24.125e9 -40.0]
+    list $low $high
+} -match near -result [near {2.16 15.16} 0.05]
+
+test lowgain-2 {zero input in the low state gives back its own noise figure} -body {
+    set parameters [dict merge $defaults $lowSet {LOWGAIN 1 SEED 17}]
+    lassign [modeltb::run [folder lowgain_noise] [dict merge $parameters {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 0.0 SKIP 0 SAMPLES 20000}]] vin vout
+    set sum 0.0
+    foreach v $vout {
+        set sum [expr {$sum + $v * $v}]
+    }
+    set variance [expr {$sum / [llength $vout]}]
+    set gain [expr {pow(10.0, 2.16 / 10.0)}]
+    set source [expr {1.380649e-23 * 290.0 * 100.0 * 1e12 / 2.0}]
+    expr {10.0 * log10(1.0 + $variance / ($gain * $source))}
+} -match near -result [near 17.0 0.2]
+
+# Gain of each half of a 16000-sample record (386 cycles of the tone) with the state toggled
+# at its middle, noise off
+proc halfGains {name parameters} {
+    set record [dict merge $parameters [dict create NOISE_ON 0 TONE1_HZ 24.125e9 TONE2_HZ 0.0 \
+        AMPLITUDE [modelfit::amplitude -40.0] SKIP 100 SAMPLES 16000 SWITCH_AT 8000]]
+    lassign [modeltb::run [folder $name] $record] vin vout
+    set gains {}
+    foreach first {0 8000} {
+        set last [expr {$first + 7999}]
+        set in [rfpost::magnitude [modelfit::dft [lrange $vin $first $last] 1e12 24.125e9]]
+        set out [rfpost::magnitude [modelfit::dft [lrange $vout $first $last] 1e12 24.125e9]]
+        lappend gains [expr {20.0 * log10($out / $in)}]
+    }
+    return $gains
+}
+
+test lowgain-3 {the state switches within a record, in both directions} -body {
+    concat [halfGains lowgain_down [dict merge $defaults $lowSet {LOWGAIN 0}]] \
+        [halfGains lowgain_up [dict merge $defaults $lowSet {LOWGAIN 1}]]
+} -match near -result [near {15.16 2.16 2.16 15.16} 0.05]
+
+test lowgain-4 {the low state clamps at its own peak} -body {
+    set parameters [dict merge $defaults $lowSet {LOWGAIN 1 K5_LOW 0.0 NOISE_ON 0}]
+    lassign [modeltb::run [folder lowgain_peak] [dict merge $parameters {TONE1_HZ 24.125e9 TONE2_HZ 0.0 AMPLITUDE 1.0 SKIP 0 SAMPLES 8000}]] vin vout
+    set largest 0.0
+    foreach v $vout {
+        set largest [expr {max($largest, abs($v))}]
+    }
+    set peak [expr {sqrt(1.0 / 9.0)}]
+    expr {$largest / (pow(10.0, 2.16 / 20.0) * ($peak - 3.0 * $peak ** 3))}
+} -match near -result [near 1.0 1e-9]
 
 # CLEANUP
 file delete -force $scratch

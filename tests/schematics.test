@@ -12,6 +12,8 @@ set drawnCells {
     remneut_mirror     {vbias vss}                {npn13G2 1 cap_cmim 1 rppd 8}
     remneut_match_in   {rfp rfn bp bn vss}        {cap_cmim 4 coil 2}
     remneut_match_out  {cp cn rfp rfn vdd vss}    {coil_ct 1 cap_cmim 5 rppd 2}
+    remneut_step_base  {a b lowgain vss}          {cap_cmim 2 rppd 5 sg13_lv_nmos 1}
+    remneut_step_port  {a b lowgain vss}          {cap_cmim 2 rppd 5 sg13_lv_nmos 1}
 }
 
 # SCRATCH
@@ -138,7 +140,7 @@ test schematics-silent-xschem {netlist.sh fails when xschem writes nothing} -bod
     set env(PATH) $savedPath
     list $failed [lindex [dict get $options -errorcode] 0] \
         [regexp -all {netlist missing or without a \.subckt line} $message]
-} -result {1 CHILDSTATUS 5}
+} -result {1 CHILDSTATUS 7}
 
 # CLEANUP
 file delete -force $scratch

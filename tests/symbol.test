@@ -5,8 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set placement [file join $root tests cases remneut_place.sch]
 
 # Nets of the two placements in tests/cases/remneut_place.sch, by port of the symbol.
-set ampNets {rfinp antp rfinn antn rfoutp mixp rfoutn mixn iref ibias vdd avdd vss agnd}
-set spareNets {rfinp sinp rfinn sinn rfoutp soutp rfoutn soutn iref siref vdd svdd vss svss}
+set ampNets {rfinp antp rfinn antn rfoutp mixp rfoutn mixn iref ibias lowgain gainsel vdd avdd vss agnd}
+set spareNets {rfinp sinp rfinn sinn rfoutp soutp rfoutn soutn iref siref lowgain sgain vdd svdd vss svss}
 
 # SCRATCH
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] symbol-tests-[pid]]
@@ -95,7 +95,7 @@ proc netlist {} {
 # PORT ORDER
 test symbol-top-ports {remneut.spice keeps the ports the symbol was drawn for} -body {
     topPorts
-} -result {rfinp rfinn rfoutp rfoutn iref vdd vss}
+} -result {rfinp rfinn rfoutp rfoutn iref lowgain vdd vss}
 
 test symbol-placed {a placed remneut netlists in the .subckt order with its own nets} -body {
     instanceLine [netlist] amp

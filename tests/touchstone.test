@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set testsDir [file dirname [file normalize [info script]]]
 set benchesDir [file join [file dirname $testsDir] benches]
 set casesDir [file join $testsDir cases]
-source [file join $benchesDir rfpost.tcl]
+source [file join $benchesDir post_touchstone.tcl]
 
 set tclsh [info nameofexecutable]
 

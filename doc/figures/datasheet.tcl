@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] .. .. benches rfpost.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches post_touchstone.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches post_tone.tcl]
 
 set figuresDir [file dirname [file normalize [info script]]]
 

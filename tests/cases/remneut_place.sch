@@ -7,6 +7,7 @@ E {}
 N -300 -60 -140 -60 {lab=antp}
 N -300 -20 -140 -20 {lab=antn}
 N -300 60 -140 60 {lab=ibias}
+N -300 20 -140 20 {lab=gainsel}
 N 140 -60 300 -60 {lab=mixp}
 N 140 -20 300 -20 {lab=mixn}
 N 0 -200 0 -120 {lab=avdd}
@@ -27,3 +28,5 @@ C {opin.sym} 940 60 0 0 {name=p11 lab=soutp}
 C {opin.sym} 940 20 0 0 {name=p12 lab=soutn}
 C {iopin.sym} 800 120 0 0 {name=p13 lab=svdd}
 C {iopin.sym} 800 -120 0 0 {name=p14 lab=svss}
+C {ipin.sym} -300 20 0 0 {name=p15 lab=gainsel}
+C {ipin.sym} 660 -20 0 0 {name=p16 lab=sgain}

@@ -3,15 +3,14 @@ namespace import ::tcltest::*
 
 set testsDir [file dirname [file normalize [info script]]]
 set benchesDir [file join [file dirname $testsDir] benches]
-set casesDir [file join $testsDir cases]
-source [file join $benchesDir rfpost.tcl]
+source [file join $benchesDir post_tone.tcl]
 
 set pi [expr {acos(-1.0)}]
 set f0 24.125e9
 set tclsh [info nameofexecutable]
 
 # SCRATCH AND ENVIRONMENT
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rfpost-tests-[pid]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post-tone-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -126,75 +125,6 @@ proc writeParams {path pairs} {
     writeText $path $text
 }
 
-proc polar {levels phases} {
-    set res {}
-    set ims {}
-    foreach level $levels phase $phases {
-        set magnitude [expr {pow(10.0, $level / 20.0)}]
-        set angle [expr {$phase * $::pi / 180.0}]
-        lappend res [expr {$magnitude * cos($angle)}]
-        lappend ims [expr {$magnitude * sin($angle)}]
-    }
-    list $res $ims
-}
-
-proc negate {values} {
-    lmap value $values {expr {-$value}}
-}
-
-proc logGrid {first last count} {
-    set frequencies {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend frequencies [expr {$first * pow($last / $first, double($i) / ($count - 1))}]
-    }
-    return $frequencies
-}
-
-proc linearGrid {first last step} {
-    set frequencies {}
-    set count [expr {round(($last - $first) / $step)}]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend frequencies [expr {$first + $i * $step}]
-    }
-    return $frequencies
-}
-
-# Three real poles: the phase reaches -180 at sqrt(3) f1, where |RR| is A/8.
-proc threePoleLoop {frequencies gain pole} {
-    set levels {}
-    set phases {}
-    foreach f $frequencies {
-        set x [expr {$f / $pole}]
-        lappend levels [expr {20.0 * log10($gain / pow(1.0 + $x * $x, 1.5))}]
-        lappend phases [expr {-3.0 * atan($x) * 180.0 / $::pi}]
-    }
-    polar $levels $phases
-}
-
-# Pure delay with |RR| linear in dB over frequency.
-proc delayLoop {frequencies delay level slope} {
-    set levels {}
-    set phases {}
-    foreach f $frequencies {
-        lappend levels [expr {$level + $slope * $f / 1e9}]
-        lappend phases [expr {-360.0 * $f * $delay}]
-    }
-    polar $levels $phases
-}
-
-# One zero over a double pole: the phase dips to a minimum and turns back.
-proc dipLoop {frequencies gain pole zero} {
-    set levels {}
-    set phases {}
-    foreach f $frequencies {
-        set x [expr {$f / $pole}]
-        set y [expr {$f / $zero}]
-        lappend levels [expr {20.0 * log10($gain * sqrt(1.0 + $y * $y) / (1.0 + $x * $x))}]
-        lappend phases [expr {(atan($y) - 2.0 * atan($x)) * 180.0 / $::pi}]
-    }
-    polar $levels $phases
-}
-
 proc runPost {post args} {
     set out [file join $::scratch post.out]
     set err [file join $::scratch post.err]
@@ -227,99 +157,6 @@ proc figures {text} {
 proc comments {text} {
     lsearch -all -inline [split $text \n] "#*"
 }
-
-# NUMBERS AND FILES
-test number-1 {ngspice number forms read as written} -body {
-    lmap text {1.2340000000e-09 -3.2e+00 1E+09 2.4125e10 .5 7. 010} {rfpost::number $text here}
-} -match near -result [near {1.234e-9 -3.2 1e9 2.4125e10 0.5 7.0 10.0} 1e-20]
-
-test number-2 {not a number} -body {
-    list [errorOf {rfpost::number nan here}] [errorOf {rfpost::number 0x10 here}] \
-        [errorOf {rfpost::number 1e400 here}] [errorOf {rfpost::number 1.0V here}]
-} -result {{here: "nan" is not a finite number} {here: cannot read "0x10" as a number}\
-    {here: "1e400" is not a finite number} {here: cannot read "1.0V" as a number}}
-
-test table-1 {wrdata layout with padded header} -body {
-    set table [rfpost::readTable [file join $casesDir ngspice_tran.dat]]
-    list [dict get $table names] {*}[rfpost::column $table time] {*}[rfpost::column $table v(out)]
-} -match near -result [near {{time v(emf) v(out)} 0.0 1.234e-12 2.734e-12 5e-12 -3.2 0.25 1.0 -0.45} 1e-20]
-
-test table-2 {missing file} -body {
-    errorOf {rfpost::readTable [file join $casesDir absent.dat]}
-} -match glob -result {absent.dat: file not found in *cases}
-
-test table-3 {missing column names the file and the columns found} -body {
-    set table [rfpost::readTable [file join $casesDir ngspice_tran.dat]]
-    errorOf {rfpost::column $table v(coll)}
-} -result {ngspice_tran.dat: no column v(coll) (columns: time v(emf) v(out))}
-
-test table-4 {text in a data row} -body {
-    errorOf {rfpost::readTable [file join $casesDir garbled_row.dat]}
-} -result {garbled_row.dat line 3: 6 fields, header has 3}
-
-test table-5 {NaN in a data row} -body {
-    errorOf {rfpost::readTable [file join $casesDir nan_row.dat]}
-} -result {nan_row.dat line 3 column v(out): "-nan" is not a finite number}
-
-test table-6 {non-numeric field of the right count} -body {
-    set path [file join $scratch word.dat]
-    writeText $path "time v(out)\n0 1\n1e-12 oops\n"
-    errorOf {rfpost::readTable $path}
-} -result {word.dat line 3 column v(out): cannot read "oops" as a number}
-
-test table-7 {short row, empty file, header missing} -body {
-    set short [file join $scratch short.dat]
-    set empty [file join $scratch empty.dat]
-    set bare [file join $scratch bare.dat]
-    writeText $short "time v(out)\n0 1\n1e-12\n"
-    writeText $empty "\n"
-    writeText $bare "0 1\n1e-12 2\n3e-12 4\n"
-    list [errorOf {rfpost::readTable $short}] [errorOf {rfpost::readTable $empty}] \
-        [errorOf {rfpost::readTable $bare}]
-} -result {{short.dat line 3: 1 fields, header has 2} {empty.dat: empty file, no column names}\
-    {bare.dat: first line holds numbers, not column names (wr_vecnames not set?)}}
-
-test table-8 {time running backwards} -body {
-    errorOf {rfpost::checkRising {0 1e-12 3e-12 2e-12} "x.dat time" 0}
-} -result {x.dat time: not rising at sample 3 (3e-12 then 2e-12)}
-
-test table-9 {rows outside the plain form are read field by field} -body {
-    set odd [file join $scratch odd.dat]
-    set huge [file join $scratch huge.dat]
-    writeText $odd "time v(out)\n0 010\n1e-12 1.5e-120\n"
-    writeText $huge "time v(out)\n0 1\n1e-12 1.0e+400\n"
-    set table [rfpost::readTable $odd]
-    list {*}[rfpost::column $table v(out)] [errorOf {rfpost::readTable $huge}]
-} -result {10.0 1.5e-120 {huge.dat line 3 column v(out): "1.0e+400" is not a finite number}}
-
-test params-1 {echo layout, unknown keys ignored} -body {
-    set params [rfpost::readParams [file join $casesDir ngspice_echo.txt]]
-    lmap key {f0 t_start t_stop ipair iref} {rfpost::param $params $key}
-} -match near -result [near {2.4125e10 3e-10 1.2e-9 4.8e-3 6e-4} 1e-20]
-
-test params-2 {missing key} -body {
-    set params [rfpost::readParams [file join $casesDir ngspice_echo.txt]]
-    errorOf {rfpost::param $params settle}
-} -result {ngspice_echo.txt: missing key settle}
-
-test params-3 {unparsed line} -body {
-    errorOf {rfpost::readParams [file join $casesDir quoted_line.txt]}
-} -result {quoted_line.txt line 2: expected "key value", got ""t_start 3E-10""}
-
-test params-4 {bad value, repeated key, missing file} -body {
-    set bad [file join $scratch bad.txt]
-    set twice [file join $scratch twice.txt]
-    writeText $bad "f0 24.125GHz\n"
-    writeText $twice "f0 1e9\nf0 2e9\n"
-    list [errorOf {rfpost::param [rfpost::readParams $bad] f0}] [errorOf {rfpost::readParams $twice}] \
-        [errorOf {rfpost::readParams [file join $scratch none.txt]}]
-} -match glob -result {{bad.txt key f0: cannot read "24.125GHz" as a number}\
-    {twice.txt line 2: key f0 given twice} {none.txt: file not found in *}}
-
-test interpolate-1 {inside, on a sample, outside} -body {
-    list [rfpost::interpolate {0 1 3} {10 20 0} 2.0] [rfpost::interpolate {0 1 3} {10 20 0} 1.0] \
-        [errorOf {rfpost::interpolate {0 1 3} {10 20 0} 3.5}]
-} -result {10.0 20.0 {cannot interpolate at 3.5 outside [0, 3]}}
 
 # TONE AMPLITUDE
 test tone-1 {complex amplitude of a sine with offset and harmonic on a ragged grid} -body {
@@ -459,88 +296,6 @@ test steps-4 {a failing step is named} -body {
     errorOf {rfpost::stepTable $times $emf $out $coll $f0 $windows -30.0 1.0}
 } -match glob -result {step 4 (-26.00 dBm): window * reaches outside the record *}
 
-# LOOP PHASE
-test unwrap-1 {principal start, continuous through many turns} -body {
-    set frequencies [linearGrid 1e9 60e9 0.25e9]
-    lassign [delayLoop $frequencies 1e-10 0.0 0.0] res ims
-    set phases [rfpost::unwrapDegrees $res $ims]
-    list [lindex $phases 0] [lindex $phases end]
-} -match near -result [near {-36.0 -2160.0} 1e-6]
-
-test unwrap-2 {start taken from the principal value near +180} -body {
-    lassign [delayLoop {1e9 2e9} 1e-10 0.0 0.0] res ims
-    rfpost::unwrapDegrees [negate $res] [negate $ims]
-} -match near -result [near {144.0 108.0} 1e-6]
-
-test loop-1 {three poles cross -180 at -6.0 dB} -body {
-    set frequencies [logGrid 1e9 60e9 301]
-    set gain [expr {8.0 * pow(10.0, -6.0 / 20.0)}]
-    lassign [threePoleLoop $frequencies $gain 5e9] res ims
-    set figure [rfpost::loopFigure $frequencies $res $ims]
-    list [dict get $figure level] [expr {[dict get $figure frequency] / (sqrt(3.0) * 5e9)}] \
-        [dict get $figure kind]
-} -match near -result [near {-6.0 1.0 crossing} 0.005]
-
-test loop-2 {sign flipped: no crossing, closest at the first point} -body {
-    set frequencies [logGrid 1e9 60e9 301]
-    set gain [expr {8.0 * pow(10.0, -6.0 / 20.0)}]
-    lassign [threePoleLoop $frequencies $gain 5e9] res ims
-    set figure [rfpost::loopFigure $frequencies [negate $res] [negate $ims]]
-    list [dict get $figure level] [dict get $figure frequency] [dict get $figure kind]
-} -match near -result [near [list [expr {20.0 * log10(8.0 * pow(10.0, -0.3) / pow(1.04, 1.5))}] \
-    1e9 {closest approach}] 1e-9]
-
-test loop-3 {two crossings, larger first} -body {
-    set frequencies [linearGrid 1e9 21e9 0.25e9]
-    lassign [delayLoop $frequencies 1e-10 0.0 -0.2] res ims
-    set figure [rfpost::loopFigure $frequencies $res $ims]
-    list [dict get $figure level] [expr {[dict get $figure frequency] / 1e9}] [dict get $figure crossings]
-} -match near -result [near {-1.0 5.0 2} 1e-6]
-
-test loop-4 {two crossings, larger second} -body {
-    set frequencies [linearGrid 1e9 21e9 0.25e9]
-    lassign [delayLoop $frequencies 1e-10 -10.0 0.2] res ims
-    set figure [rfpost::loopFigure $frequencies $res $ims]
-    list [dict get $figure level] [expr {[dict get $figure frequency] / 1e9}] [dict get $figure crossings]
-} -match near -result [near {-7.0 15.0 2} 1e-6]
-
-test loop-5 {delay loop flipped: crossings move to 10 and 20 GHz} -body {
-    set frequencies [linearGrid 1e9 21e9 0.25e9]
-    lassign [delayLoop $frequencies 1e-10 0.0 -0.2] res ims
-    set figure [rfpost::loopFigure $frequencies [negate $res] [negate $ims]]
-    list [dict get $figure level] [expr {[dict get $figure frequency] / 1e9}] [dict get $figure crossings]
-} -match near -result [near {-2.0 10.0 2} 1e-6]
-
-test loop-6 {phase dip short of -180: closest approach at the dip} -body {
-    set pole 2e9
-    set zero 20e9
-    set dip [expr {sqrt((2.0 * $zero - $pole) / (1.0 / $pole - 2.0 / $zero))}]
-    set frequencies [lsort -real [linsert [linearGrid 1e9 60e9 0.25e9] 0 $dip]]
-    lassign [dipLoop $frequencies 3.0 $pole $zero] res ims
-    set figure [rfpost::loopFigure $frequencies $res $ims]
-    set x [expr {$dip / $pole}]
-    set y [expr {$dip / $zero}]
-    list [expr {[dict get $figure level] - 20.0 * log10(3.0 * sqrt(1.0 + $y * $y) / (1.0 + $x * $x))}] \
-        [expr {[dict get $figure frequency] / $dip}] [dict get $figure kind]
-} -match near -result [near {0.0 1.0 {closest approach}} 1e-9]
-
-test loop-7 {rising phase through +180 and +540} -body {
-    set frequencies [linearGrid 1e9 21e9 0.25e9]
-    lassign [delayLoop $frequencies -1e-10 0.0 0.1] res ims
-    set figure [rfpost::loopFigure $frequencies $res $ims]
-    list [dict get $figure level] [expr {[dict get $figure frequency] / 1e9}] [dict get $figure crossings]
-} -match near -result [near {1.5 15.0 2} 1e-6]
-
-test loop-8 {zero |RR| and falling frequency fail} -body {
-    list [errorOf {rfpost::loopFigure {1e9 2e9} {1.0 0.0} {0.0 0.0}}] \
-        [errorOf {rfpost::loopFigure {2e9 1e9} {1.0 0.5} {0.0 0.0}}]
-} -result {{|RR| at 2e9 Hz: cannot take dB of 0.0} {frequency: not rising at sample 1 (2e9 then 1e9)}}
-
-test worst-1 {worst case first and last} -body {
-    set cases [lmap {name level} {a -3.0 b -9.0 c -12.0} {dict create name $name level $level}]
-    list [dict get [rfpost::worstCase $cases] name] [dict get [rfpost::worstCase [lreverse $cases]] name]
-} -result {a a}
-
 # END TO END: FUNCTION
 set functionTimes [timeGrid 1.3e-9 50 31]
 set functionEmf [tone $functionTimes 0.02 0.4 0.0 0.0]
@@ -653,10 +408,15 @@ test compression-3 {no compression in range} -body {
     list $status [figures $out] $err
 } -match glob -result {1 {} {compression: gain never falls 1 dB below * dB between -30.00 and -17.00 dBm}}
 
-test compression-4 {-23 dBm below the sweep} -body {
+test compression-4 {a sweep from above -23 dBm, as in the low-gain state, has no collector figure} -body {
     lassign [runPost compression [compressionRun compression4 $a3 p_first -22 count 8]] status out err
+    list $status [dict keys [figures $out]] $err
+} -result {0 {gain_ss_db ip1db_dbm} {}}
+
+test compression-4b {a sweep that ends below -23 dBm fails} -body {
+    lassign [runPost compression [compressionRun compression4b [expr {10.0 * $a3}] p_first -40 count 14]] status out err
     list $status [figures $out] $err
-} -result {1 {} {compression: -23.00 dBm lies outside the swept range -22.00 to -15.00 dBm}}
+} -result {1 {} {compression: -23.00 dBm lies outside the swept range -40.00 to -27.00 dBm}}
 
 test compression-5 {missing collector column} -body {
     set folder [compressionRun compression5 $a3]
@@ -672,65 +432,6 @@ test compression-6 {missing key} -body {
     writeParams [file join $folder compression.txt] {f0 2.4125e10 t0 1e-10 step 4e-10 p_first -30 p_step 1 count 14}
     runPost compression $folder
 } -result {1 {} {compression: compression.txt: missing key settle}}
-
-# END TO END: COMMON-MODE LOOP
-set loopNames {}
-foreach input {in100 in25 inopen} {
-    foreach output {out100 out25 outopen} {
-        lappend loopNames ${input}_$output
-    }
-}
-
-proc loopRun {name worstCase {files 9}} {
-    set folder [runFolder $name]
-    set frequencies [logGrid 1e9 60e9 301]
-    set index 0
-    foreach case [lrange $::loopNames 0 $files-1] {
-        if {$case eq $worstCase} {
-            lassign [threePoleLoop $frequencies [expr {8.0 * pow(10.0, -3.0 / 20.0)}] 5e9] res ims
-        } else {
-            lassign [threePoleLoop $frequencies [expr {8.0 * pow(10.0, (-20.0 + $index) / 20.0)}] 5e9] res ims
-        }
-        writeTable [file join $folder cmloop_$case.dat] {frequency rr_re rr_im} $frequencies $res $ims
-        incr index
-    }
-    return $folder
-}
-
-test cmloop-1 {worst case first} -body {
-    lassign [runPost cmloop [loopRun cmloop1 in100_out100]] status out err
-    list $status $err {*}[figures $out] [lindex [comments $out] end]
-} -match near -result [near {0 {} loop_db -3.0 {# worst case in100_out100}} 0.005]
-
-test cmloop-2 {worst case last} -body {
-    lassign [runPost cmloop [loopRun cmloop2 inopen_outopen]] status out err
-    list $status $err {*}[figures $out] [lindex [comments $out] end]
-} -match near -result [near {0 {} loop_db -3.0 {# worst case inopen_outopen}} 0.005]
-
-test cmloop-3 {case lines} -body {
-    lassign [runPost cmloop [loopRun cmloop3 in25_outopen]] status out err
-    lsearch -inline [comments $out] "# case in25_outopen:*"
-} -result {# case in25_outopen: -3.00 dB at 8.660 GHz, crossing}
-
-test cmloop-4 {eight cases} -body {
-    set folder [loopRun cmloop4 none 8]
-    lassign [runPost cmloop $folder] status out err
-    list $status $out $err
-} -match glob -result {1 {} {cmloop: expected nine cmloop_*.dat files (three input by three output terminations) in *cmloop4, found 8}}
-
-test cmloop-5 {ten cases} -body {
-    set folder [loopRun cmloop5 none]
-    file copy [file join $folder cmloop_in25_out25.dat] [file join $folder cmloop_in50_out25.dat]
-    lassign [runPost cmloop $folder] status out err
-    list $status $out [string match "*found 10" $err]
-} -result {1 {} 1}
-
-test cmloop-6 {garbled case names its file} -body {
-    set folder [loopRun cmloop6 none]
-    writeText [file join $folder cmloop_in25_out100.dat] "frequency rr_re\n1e9 0.5\n2e9 0.4\n"
-    lassign [runPost cmloop $folder] status out err
-    list $status [figures $out] $err
-} -result {1 {} {cmloop: cmloop_in25_out100.dat: no column rr_im (columns: frequency rr_re)}}
 
 # CLEANUP
 file delete -force $scratch
