@@ -7,7 +7,7 @@ CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out remneut_step_base remneut_step_port
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function cmloop compression biasloop model
+BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
 
 .PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record plots iip3 synth cosim clean
 

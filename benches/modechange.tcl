@@ -166,7 +166,7 @@ rfpost::run modechange {
     foreach result $results {
         foreach node {base coll} {
             lappend decays [dict get $result ring_$node decay_db]
-            lappend finals [expr {1e3 * [dict get $result ring_$node final]}]
+            lappend finals [expr {1e6 * [dict get $result ring_$node final]}]
         }
     }
     set ipairs [lmap result $results {expr {abs([dict get $result ipair])}}]
@@ -178,7 +178,7 @@ rfpost::run modechange {
     rfpost::figure settle_ns [lindex $settles [rfpost::extreme $settles largest]]
     rfpost::figure ready_margin_ns [lindex $margins [rfpost::extreme $margins smallest]]
     rfpost::figure cm_ring_db [lindex $decays [rfpost::extreme $decays largest]]
-    rfpost::figure cm_ring_mv [lindex $finals [rfpost::extreme $finals largest]]
+    rfpost::figure cm_ring_uv [lindex $finals [rfpost::extreme $finals largest]]
     rfpost::figure ipair_change_pct [lindex $ipairs [rfpost::extreme $ipairs largest]]
     rfpost::figure vbias_change_pct [lindex $vbiases [rfpost::extreme $vbiases largest]]
 }

@@ -358,8 +358,9 @@ The short steps read high because the bias network and the self-heating have not
 when a step is read. The difference grows with drive, to +0.067 dB (typical) and +0.083 dB
 (skew_over_cold) at -10 dBm, past the region that the row and the model's fit use. The P1dB
 reads 0.08 to 0.10 dB optimistic against the 40 ns record, which the -23 dBm row can carry
-(-18.17 dBm at the worst corner). A 5 ns run took 56 s at typical on an idle core. The 10 ns steps took 165 to 192 s a corner in
-the last CI run, with eight runs sharing the cores.
+(-18.17 dBm at the worst corner). A 5 ns run took 56 s at typical on an idle core. The 10 ns
+steps took 165 to 192 s a corner in the last CI run, with eight runs sharing the cores. These
+records were made before the step branches were added.
 
 Low-gain step: choice of branches
 ---------------------------------
@@ -419,3 +420,42 @@ The first branch resistors came out far above their targets in simulation, becau
 model adds a head resistance of about 35 ohm um at each end, which dominates a resistor of a
 few squares. The series resistors of both branches are now sized with the head resistance
 included.
+
+A sequencer that waits for ready inside a chirp
+-----------------------------------------------
+
+A request that arrives while chirp_active is high is held until the chirp ends, and ready is
+already low because the change is pending. A sequencer that raises chirp_active and then waits
+for ready before it starts the ramp would therefore wait for ever. Checking ready only at the
+rise of chirp_active does not close the gap either, because a request in that period can still
+change the state before the ramp, inside the settling time. The interface rule now says that a
+ramp which finds ready low is given up and chirp_active lowered, so the change can pass, and
+the testbench's sequencer does this.
+
+Synthesis without the cell library loaded
+-----------------------------------------
+
+The first Yosys run lost the flip-flop outputs: after ``dfflibmap``, ``check`` reported lowgain
+and ready with no driver, because the kit's cells were unknown to the passes before the mapping.
+rtl/synth.tcl now reads the typical Liberty with ``read_liberty -lib`` before the RTL.
+
+Pair current read through the logic's supply
+--------------------------------------------
+
+The first modechange bench read the pair current from i(vdd), which also carried the logic's
+supply return through its 1 ohm, 1 nH and 1 pF network. A clock edge inside the window at
+ready's rise put 0.08 percent on the pair current at every corner. An ammeter on the
+amplifier's own supply pin removed it (0.0005 percent at typical). The 10 to 30 GHz
+common-mode band also held the tone's own common-mode feed-through (9 uV), which hid the
+gate-edge ring, so the post now fits out the tone and its second harmonic and skips the
+windows on the tone's ramps.
+
+Mode change in 1 ps steps
+-------------------------
+
+With the tone on for the whole record and a 1 ps step limit, the modechange bench took 265 s of
+CPU at typical, beyond the 2 minute budget. The tone now runs from 7 ns before each change to
+30 ns after it, and the step limit is 4 ps. While the tone runs, the truncation error holds the
+steps near 0.8 ps, and the high-gain gain came within 0.05 dB of the function bench's at
+typical, slow_cold and fast_cold. The function bench keeps its 1 ps limit, because with 4 ps it
+read 0.41 dB low.

@@ -8,7 +8,9 @@ of the plan added two cases (S1 and S2). The table keeps each finding, what we c
 now covers it. Figures in rows R1 to S2 are from the schematic of the first landing, and the Cn
 sweeps there from ``signoff sim`` runs at single corners.
 Rows L1 to L7 come from the review of the drawn core; their figures are from the extracted core
-unless they say schematic.
+unless they say schematic. Rows M1 to M7 come from the review of the low-gain mode and its
+logic. Their figures are from ``signoff sim`` runs with the extracted core and the step branches
+and networks in schematic.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +61,7 @@ unless they say schematic.
        phase. The Cn and Cbc loop closes inside the pair, so a probe at a port of the pair
        splits nothing. The bench therefore takes RR = -y12 y21 / ((y11 + ys)(y22 + yl)) from
        the core's common-mode y-parameters and the networks' admittances.
-     - tests/rfpost.test: a loop that never crosses, one that crosses at -6.0 dB, and the
+     - tests/post_loops.test: a loop that never crosses, one that crosses at -6.0 dB, and the
        sign-flipped data giving another answer.
    * - R6
      - Ramping vdd and the reference from zero stalls ngspice in npn13G2 self-heating at cold
@@ -182,3 +184,58 @@ unless they say schematic.
      - The bench runs its four decks one after another on one thread. It took 139 to 163 s of
        one core a corner in ``make iip3``, inside the budget.
      - CPU times are recorded with each landing.
+   * - M1
+     - With the logic as the kit's PSP flip-flops in ngspice, a mode-change run costs about 18
+       CPU minutes a corner, and the low-gain compression sweep and a two-state model bench
+       would take CI to 38 to 45 minutes.
+     - serious
+     - The modechange bench runs the synthesised gate-level netlist in Icarus through d_cosim,
+       with only the kit's sg13g2_buf_4 in transistors. The tone runs only around each change.
+       Compression steps are 5 ns long, and the low-gain sweep starts at -20 dBm.
+     - modechange took about 121 s of CPU a corner, low-gain compression 72 s at typical. CI
+       time is recorded with each landing.
+   * - M2
+     - A request and a chirp that arrive in the same period let the state change up to three
+       periods into the chirp, which a check against the synchronised chirp cannot see.
+     - serious
+     - The interface rule in the port table: chirp_active rises at least three clk periods
+       before the ramp, and a ramp starts only while ready is high. ready falls as soon as a
+       change is pending. The testbench drives both inputs at random phase and checks the state
+       against the raw chirp_active, with directed cases of request and chirp in the same period.
+     - logic_bench (29,054 checks, 0 failures) and the gain_during_chirp fault (263 failures).
+   * - M3
+     - The switch's gate edge puts channel charge into both bases at once and raises gm for a
+       nanosecond or two at fast_cold, where the common-mode margin is smallest. Every planned
+       modechange figure was differential or DC.
+     - serious
+     - The gate rppd (159 and 128 kohm) with the gate and its own capacitance slows the edge to
+       about 10 ns at typical (8 to 16 ns over the corners). modechange records the 10 to 30 GHz
+       common-mode content of the bases and collectors from the gate edge to ready's rise.
+     - modechange at every corner: the common-mode ring peaks near 1 uV and is 16 to 20 dB
+       lower when ready rises. The cmloop run at the peak pair current is not made yet.
+   * - M4
+     - Logic judged by figures that the project prints from the flow, under a configuration
+       that says remneut has no logic cell.
+     - serious (in part)
+     - The logic is judged by the logic command bench, and the locked rows on the flow bench
+       will read OpenROAD's own figures. The lock's no_liberty reason names the logic.
+     - logic_bench and logic_reset; the flow rows stand in signoff/pending until the flow is run.
+   * - M5
+     - Yosys write_spice writes cell pins in name order with no supplies, so its netlist does
+       not fit the kit's cell netlists.
+     - minor
+     - No write_spice. The gate-level Verilog runs through d_cosim, and the output cell is the
+       kit's own subcircuit, instanced by its pin order.
+     - modechange at every corner.
+   * - M6
+     - At skew_over_cold a 10 dB step only just reaches the -8 dBm P1dB row.
+     - minor
+     - The step is aimed at 13 dB. It is 12.99 dB at typical and 14.56 dB at skew_over_cold.
+     - lowgain_step and lowgain_p1db at every corner.
+   * - M7
+     - vssd and vss are one ideal node in every bench, so the logic's own ground is never
+       exercised.
+     - minor
+     - modechange returns vddd and vssd each through 1 ohm and 1 nH, with 1 pF between them,
+       and the controller's inputs arrive on vssd-referred pads.
+     - modechange at every corner.

@@ -382,9 +382,11 @@ set settleLow [settleNs $high $low 0.8e-9]
 test modechange-1 {figures of a known record} -body {
     lassign [runPost modechange [modechangeRun modechange1]] status out err
     set found [figures $out]
+    # the ring in mV, so one tolerance fits every figure
+    dict set found cm_ring_uv [expr {[dict get $found cm_ring_uv] / 1000.0}]
     list $status $err [dict keys $found] {*}[dict values $found]
 } -match near -result [near [list 0 {} {gain_high_db gain_low_db step_db settle_ns ready_margin_ns cm_ring_db\
-    cm_ring_mv ipair_change_pct vbias_change_pct} 15.0 2.0 13.0 $settleLow [expr {16.0 - $settleLow}] 0.0 0.1 \
+    cm_ring_uv ipair_change_pct vbias_change_pct} 15.0 2.0 13.0 $settleLow [expr {16.0 - $settleLow}] 0.0 0.1 \
     0.8 0.3] 0.03]
 
 test modechange-2 {each settling against its own closed form} -body {
@@ -404,8 +406,8 @@ test modechange-3 {ready before the output settles gives a negative margin} -bod
 test modechange-4 {both rings decay: the worst stays far below its peak} -body {
     lassign [runPost modechange [modechangeRun modechange4 coll_tau 1e-9]] status out err
     set found [figures $out]
-    list $status [expr {[dict get $found cm_ring_db] < -60.0}] [dict get $found cm_ring_mv]
-} -result {0 1 0.0000}
+    list $status [expr {[dict get $found cm_ring_db] < -60.0}] [expr {[dict get $found cm_ring_uv] < 0.01}]
+} -result {0 1 1}
 
 test modechange-5 {chirp rising while ready is low} -body {
     lassign [runPost modechange [modechangeRun modechange5 chirp {27e-9 27.5e-9 29e-9 29.5e-9}]] status out err

@@ -9,6 +9,14 @@ a reference current, an rppd base feed carries the bias to the bases, and lumped
 networks with coils of Q 12 sit outside the core. Common-mode dampers at the bases and at the
 collectors hold the common-mode loop, which the neutralizing capacitors make regenerative.
 
+For near targets (the product surface in a nearly full tank, nozzles, the wall near the
+antenna) a low-gain state lowers the gain by about 13 dB and raises the input P1dB by as much.
+Two shunt branches of cap_cmim, rppd and an sg13_lv_nmos switch, one across the bases and one
+across the input port, load the differential mode only, so the match and the common-mode loop
+hold in both states. The gain control logic, remneut_gain_ctrl, synchronises the controller's
+request and changes the state only between chirps, and holds ready low while the amplifier
+settles.
+
 ```
             remneut (spice/remneut.spice)
  rfinp ─┐  ┌──────────────┐   ┌───────────────────────────────┐   ┌────────────────┐ ┌─ rfoutp
@@ -21,6 +29,19 @@ collectors hold the common-mode loop, which the neutralizing capacitors make reg
                               │ CM damper          │vb│ QR, Rm │── iref    vdd (centre tap)
                               └────────────────────┘  └────────┘
                               core (spice/remneut_core.spice): pair + feed + mirror
+
+        step branches, in remneut.spice until they are drawn
+                rfinp, rfinn               bp, bn
+                      │                       │
+               ┌──────┴──────┐         ┌──────┴──────┐
+               │ step_port   │         │ step_base   │
+               └──────▲──────┘         └──────▲──────┘
+                      └──────── lowgain ──────┘
+                                   ▲
+                      ┌────────────┴───────────┐
+                      │ remneut_gain_ctrl (SV) │ ◄── clk, rst_n, lowgain_req, chirp_active
+                      │ own vddd, vssd         │ ──► ready
+                      └────────────────────────┘
 ```
 
 The core is drawn as one cell by layout/remneut_core.py (7,560 um2). The pair sits at the input
@@ -36,8 +57,27 @@ ends of the lower row, the feed resistors below their own base ports, and Cdec t
 | rfinp, rfinn | in | differential RF input, 100 ohm |
 | rfoutp, rfoutn | out | differential RF output, 100 ohm |
 | iref | in | bias reference, 0.9375 mA into the replica mirror (node vbias) |
+| lowgain | in | gain state, high (vdd) for the low-gain state; drives the step switches' gate resistors |
 | vdd | supply | 1.14 to 1.26 V, at the output coil's centre tap |
 | vss | supply | ground and substrate |
+
+remneut_gain_ctrl (rtl/remneut_gain_ctrl.sv) drives lowgain:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the controller's clock, up to 100 MHz |
+| rst_n | in | asynchronous reset, low active, released through a two-flop synchroniser; sets the low-gain state with ready low |
+| lowgain_req | in | requested state from the controller's register, asynchronous, high for low gain |
+| chirp_active | in | high while a chirp is under way, from the chirp sequencer, asynchronous |
+| lowgain | out | gain state, to remneut's lowgain through the kit's buffer |
+| ready | out | low from the clock edge that sees a change pending until READY_CYCLES (8) clk periods after the change |
+| vddd, vssd | supply | the logic's own supply and ground |
+
+The sequencer must obey one rule. It raises chirp_active at least three clk periods before a
+ramp starts and holds it high until the ramp ends, and it starts a ramp only while ready is
+high. A request that arrives during a chirp waits until chirp_active falls, with ready already
+low, so a sequencer that finds ready low when a ramp is due lowers chirp_active and tries again
+once ready is high.
 
 ## Results
 
@@ -97,13 +137,16 @@ fit. `tclsh model/fit.tcl RUN_FOLDER` prints the fit of one compression run alon
     make          # netlists, then the main benches side by side at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
     make gds      # build/gds/remneut_core.gds from layout/remneut_core.py
+    make synth    # build/rtl/remneut_gain_ctrl.v, the gate-level netlist of the logic (Yosys, read_slang)
+    make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, that netlist compiled for d_cosim in modechange
     make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
     make figures  # doc/figures/remneut_core.png from the GDS, then make plots
 
 `make` runs every bench in BENCHES through one `signoff sim` call, as many at a time as there
 are benches. `make TYPICAL_JOBS=2` holds it to two simulations at once.
 
-The feed, the mirror and the two matching networks are drawn and edited in xschem. The pair is
+The feed, the mirror, the two matching networks and the two step branches are drawn and edited
+in xschem. The pair is
 typed out by cells/draw_schematics.tcl (`make schematics`), since its sixteen units are regular.
 cells/remneut.sym places the whole amplifier in a receiver schematic, with its ports in the
 order of spice/remneut.spice.
@@ -122,6 +165,10 @@ and the extrapolated IIP3 are taken over the steps whose gain lies within 0.5 dB
 step's. One transistor run of benches/twotone.spice at typical (-35 to -15 dBm a tone) stands
 beside it. The record is build/records/iip3.txt, outside CI, because the corners take about
 13 minutes on two cores.
+
+`make compression-record` runs the compression bench with its 5 ns power steps and again with
+40 ns steps at typical and skew_over_cold, and benches/compression_record.tcl prints the
+difference step by step up to the P1dB into build/records/compression_steps.txt, outside CI.
 
 `make powerup` ramps vdd and the reference from zero and records what it shows in
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
@@ -151,6 +198,7 @@ gnuplot stays in build/plots.
 | replica_size | remneut.toml | the replica QR as eight units, in the mirror sheet and the layout script | gain |
 | replica_size_model | remneut.toml | the same patch | the model's own gain (model_gain) |
 | cn_layout_size | remneut_core.toml | Cn1 drawn at another size in the layout script alone | LVS |
+| gain_during_chirp | remneut.toml | the gain state follows the request without waiting for chirp_active to fall, in the RTL | the logic testbench (logic_bench) |
 
 Each circuit fault rebuilds the netlists and the GDS, so the extracted netlist that the rows
 simulate carries it. `signoff run` plants each in a copy and requires it to be caught.
@@ -174,7 +222,10 @@ transient. A gain-switch path for near targets is not built.
 - ngspice 45 with the kit's OSDI models, xschem 3.4, KLayout 0.30 with the kit's PCells, and
   the IHP SG13G2 kit under PDK_ROOT (/opt/pdk).
 - The KLayout Python module (klayout.db) under PYTHON_EXE, for layout/rules.py and its tests.
-- Icarus Verilog 13 (iverilog, vvp) for the model bench and the model's tests.
+- Icarus Verilog 13 (iverilog, vvp) for the model bench, the model's tests, the logic
+  testbenches and, through ngspice's d_cosim, the mode-change bench.
+- Yosys 0.69 with read_slang built in, for the synthesis of the gain control logic to the kit's
+  standard cells.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
 - gnuplot with the pngcairo terminal (Debian's gnuplot-nox) for `make plots` only, which CI
@@ -187,8 +238,9 @@ transient. A gain-switch path for near targets is not built.
 | cells/ | xschem leaf cells, the coil symbols, the symbol of remneut, the script that types out the pair, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
 | layout/ | remneut_core.py (the core's layout), plot.py (its picture), rules.py (LU.b and wide-metal spacing) |
-| benches/ | ngspice decks, the bench reference, the Tcl post scripts |
-| model/ | remneut.sv (the real-number model), its testbench, the fit, the model bench, the IIP3 sweep |
+| benches/ | ngspice decks, the bench reference, the Tcl post scripts and their library (post_*.tcl, one file a family of measurements) |
+| model/ | remneut.sv (the real-number model in two states), its testbench, the fit, the model bench, the IIP3 sweep |
+| rtl/ | remneut_gain_ctrl.sv, its self-checking and reset testbenches, the logic bench, the synthesis script |
 | signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, pending |
 | tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, figures/ with the script that writes the plots |
