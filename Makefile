@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record plots iip3 synth cosim clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
 
 all: typical
 
@@ -178,6 +178,16 @@ compression-record: netlist gds
 	  typical build/signoff/steps_short/spec/compression/typical build/signoff/steps_long/spec/compression/typical_step_4e-08 \
 	  skew_over_cold build/signoff/steps_short/spec/compression/skew_over_cold build/signoff/steps_long/spec/compression/skew_over_cold_step_4e-08 \
 	  | tee build/records/compression_steps.txt
+
+# COMMON-MODE LOOP AT THE MODE CHANGE'S PEAK PAIR CURRENT, OUTSIDE CI
+# The pair current rises by about 0.95 of a reference step, so the default is the first
+# half-percent step whose function-bench pair current reaches modechange's ipair_peak_pct at
+# fast_cold (3.86 %). cmloop runs both gain states, at scale 1 and at the peak.
+PEAK_SCALE ?= 1.045
+cmloop-peak: netlist gds
+	@mkdir -p build/records
+	set -o pipefail; signoff sim $(CONFIG) cmloop --corner fast_cold,skew_over_cold --at iref_scale=1,$(PEAK_SCALE) \
+	  -j $(JOBS) --out build/signoff/cmloop_peak 2>&1 | tee build/records/cmloop_peak.txt
 
 clean:
 	rm -rf build

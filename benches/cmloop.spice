@@ -13,7 +13,7 @@ Routp rfoutp 0 50
 Routn rfoutn 0 50
 
 * CORE, BOTH SIDES DRIVEN TOGETHER
-Xreference2 iref2 vddref 0 bench_reference
+Xreference2 iref2 vddref 0 bench_reference scale={iref_scale}
 Xcore base base coll coll iref2 0 remneut_core
 Vbase base 0 dc 0.85 ac 0
 Vcoll coll 0 dc 1.2 ac 0

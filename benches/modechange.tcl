@@ -172,6 +172,20 @@ rfpost::run modechange {
     set ipairs [lmap result $results {expr {abs([dict get $result ipair])}}]
     set vbiases [lmap result $results {expr {abs([dict get $result vbias])}}]
 
+    # PEAK PAIR CURRENT
+    # Means over trackCycles whole tone cycles (332 ps) remove the tone's ripple and keep the gate
+    # edge's bump of a few ns. The reference is the tone-off window of the bias figures.
+    set peaks [lmap result $results index {1 2} {
+        set toneOn [rfpost::param $params tone_on_$index]
+        set before [rfpost::windowStats $time $record(iamp) \
+            [expr {$toneOn - $modechange::edgeGuard - $modechange::window}] [expr {$toneOn - $modechange::edgeGuard}]]
+        set peak [rfpost::peakRise $time $record(iamp) $f0 $modechange::trackCycles [dict get $before mean] \
+            [dict get $result edge] [dict get $result ready]]
+        rfpost::note [format "change to %s gain: pair current peak %+.3f %% at %.3f ns" [dict get $result state] \
+            [dict get $peak percent] [expr {1e9 * [dict get $peak time]}]]
+        dict get $peak percent
+    }]
+
     rfpost::figure gain_high_db $gainHigh
     rfpost::figure gain_low_db $gainLow
     rfpost::figure step_db [expr {$gainHigh - $gainLow}]
@@ -180,5 +194,6 @@ rfpost::run modechange {
     rfpost::figure cm_ring_db [lindex $decays [rfpost::extreme $decays largest]]
     rfpost::figure cm_ring_uv [lindex $finals [rfpost::extreme $finals largest]]
     rfpost::figure ipair_change_pct [lindex $ipairs [rfpost::extreme $ipairs largest]]
+    rfpost::figure ipair_peak_pct [lindex $peaks [rfpost::extreme $peaks largest]]
     rfpost::figure vbias_change_pct [lindex $vbiases [rfpost::extreme $vbiases largest]]
 }

@@ -48,10 +48,8 @@ proc rfpost::nextCrossing {crossings after direction} {
 
 # TONE AMPLITUDE TRACK
 
-# Amplitude over the last `cycles` whole cycles at the end of every cycle from start to stop.
-# Each cycle is integrated once and the windows are sums of neighbours, which equals
-# toneAmplitude over the whole window because its phase refers to absolute time.
-proc rfpost::amplitudeTrack {times values f0 start stop cycles} {
+# Whole cycles of f0 from start to stop, which must hold a window of `cycles` of them
+proc rfpost::cycleSpan {f0 start stop cycles} {
     if {$cycles != floor($cycles) || $cycles < 1} {
         fail "cycles must be a whole number of at least 1, got $cycles"
     }
@@ -62,6 +60,14 @@ proc rfpost::amplitudeTrack {times values f0 start stop cycles} {
         fail [format "%.6g s to %.6g s holds %d cycles, fewer than the %d of a window" \
             $start $stop $count $cycles]
     }
+    list $cycles $period $count
+}
+
+# Amplitude over the last `cycles` whole cycles at the end of every cycle from start to stop.
+# Each cycle is integrated once and the windows are sums of neighbours, which equals
+# toneAmplitude over the whole window because its phase refers to absolute time.
+proc rfpost::amplitudeTrack {times values f0 start stop cycles} {
+    lassign [cycleSpan $f0 $start $stop $cycles] cycles period count
     set parts {}
     for {set k 0} {$k < $count} {incr k} {
         set t0 [expr {$start + $k * $period}]
@@ -303,6 +309,41 @@ proc rfpost::percentChange {before after} {
         fail "reference value for a change must be finite and nonzero, got $before"
     }
     expr {100.0 * ($after - $before) / $before}
+}
+
+# Largest rise of a positive quantity above a reference, in percent, from start to stop. The
+# record is averaged over `cycles` whole cycles of f0 in windows stepped by one cycle, which
+# cancels a tone's ripple at f0 and its harmonics. A record that only dips gives zero or less.
+proc rfpost::peakRise {times values f0 cycles reference start stop} {
+    if {[llength $times] != [llength $values]} {
+        fail "[llength $times] times but [llength $values] values"
+    }
+    if {![finite $reference] || $reference <= 0.0} {
+        fail "reference must be finite and positive, got $reference"
+    }
+    if {![finite $f0] || $f0 <= 0.0} {
+        fail "tone frequency must be positive, got $f0"
+    }
+    lassign [cycleSpan $f0 $start $stop $cycles] cycles period count
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t0 [expr {$start + $k * $period}]
+        lappend means [dict get [windowStats $times $values $t0 [expr {$t0 + $period}]] mean]
+    }
+
+    set best ""
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set sum [expr {$sum + [lindex $means $k]}]
+        if {$k >= $cycles} {
+            set sum [expr {$sum - [lindex $means $k-$cycles]}]
+        }
+        if {$k >= $cycles - 1 && ($best eq "" || $sum > $best)} {
+            set best $sum
+            set centre [expr {$start + ($k + 1 - 0.5 * $cycles) * $period}]
+        }
+    }
+    dict create percent [percentChange $reference [expr {$best / $cycles}]] time $centre
 }
 
 # Index of the largest or smallest value, the first on a tie

@@ -459,3 +459,41 @@ CPU at typical, beyond the 2 minute budget. The tone now runs from 7 ns before e
 steps near 0.8 ps, and the high-gain gain came within 0.05 dB of the function bench's at
 typical, slow_cold and fast_cold. The function bench keeps its 1 ps limit, because with 4 ps it
 read 0.41 dB low.
+
+Common-mode loop at the peak current of a mode change
+-----------------------------------------------------
+
+The gate edge of a mode change lifts the bases' common mode for a few nanoseconds, and the pair
+current follows. The modechange post prints ipair_peak_pct, the largest rise of the pair current
+from the gate edge to ready's rise against the tone-off current before the change, averaged over
+eight cycles of 24.125 GHz to remove the tone's ripple. It peaks about 2 ns after the edge of the
+change to low gain, at 3.86 percent (fast_cold) and 3.38 percent (skew_over_cold). The change
+back to high gain first dips by about 5 percent and then peaks at 1.63 and 1.41 percent. The
+bench reference takes a multiplier, iref_scale, which the pair current follows by about 0.95 of
+the step, so ``make cmloop-peak`` runs cmloop at 1.045, the first half-percent step that reaches
+the fast_cold peak (``signoff sim`` runs, extracted core, branches in schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak pair current
+     - High gain, scale 1
+     - High gain, 1.045
+     - Low gain, scale 1
+     - Low gain, 1.045
+   * - fast_cold
+     - +3.86 %
+     - -7.55 dB
+     - -7.46 dB
+     - -7.84 dB
+     - -7.76 dB
+   * - skew_over_cold
+     - +3.38 %
+     - -7.73 dB
+     - -7.64 dB
+     - -8.00 dB
+     - -7.91 dB
+
+The loop loses less than 0.1 dB at the peak. The switch passes through its partly-on state
+during the edge, which neither run holds, but both states bracket it.

@@ -161,6 +161,11 @@ proc ring {t edges amplitude tau frequency} {
     return $value
 }
 
+# Factor of a flat-topped excursion: 0.5 ns raised-cosine edges around a 1.5 ns top
+proc bump {t start percent} {
+    expr {1.0 + $percent / 100.0 * ([ramp [expr {($t - $start) / 0.5e-9}]] - [ramp [expr {($t - $start - 2e-9) / 0.5e-9}]])}
+}
+
 # A mode-change record on a 2.5 ps grid, with a settings file, in a run folder. Changes at
 # edge_1 and edge_2, ready's rises at ready_1 and ready_2, tones from tone_on to tone_off.
 set modeDefaults {
@@ -169,6 +174,7 @@ set modeDefaults {
     tone_on_1 3e-9 tone_off_1 20e-9 tone_on_2 30e-9 tone_off_2 50e-9 tone_ramp 1e-9
     chirp {} base_ring 2e-3 base_tau 1e-9 coll_ring 0.1e-3 coll_tau 0
     ipair_1 0.5 ipair_2 -0.8 vbias_1 -0.3 vbias_2 0.1 t_stop 56e-9
+    peak_1 0.0 peak_2 0.0
 }
 
 proc modechangeRun {name args} {
@@ -198,6 +204,7 @@ proc modechangeRun {name args} {
         set base [expr {0.87 + [ring $t $edges $base_ring $base_tau 19e9]}]
         set coll [expr {1.19 + [ring $t $collStarts $coll_ring $coll_tau 15e9]}]
         set ipair [expr {$t < $edge_1 + 3e-9 ? $ipairBefore : ($t < $edge_2 + 3e-9 ? $ipairMiddle : $ipairAfter)}]
+        set ipair [expr {$ipair * [bump $t [expr {$edge_1 + 0.2e-9}] $peak_1] * [bump $t [expr {$edge_2 + 0.2e-9}] $peak_2]}]
         set vbias [expr {$t < $edge_1 + 3e-9 ? 0.927 : ($t < $edge_2 + 3e-9 ? $vbiasMiddle : $vbiasAfter)}]
         lappend lines [format "%.6e %.9e %.9e %.6e %.6e %.6e %.12e %.12e %.9e %.9e" $t $emf $out $gate $ready \
             $chirpLevel $base $coll [expr {2.0 * $ipair}] $vbias]
@@ -368,6 +375,54 @@ test extreme-2 {empty list, not a number, unknown sense} -body {
         [errorOf {rfpost::extreme {1.0} worst}]
 } -result {{no values to pick from} {value 1 is not a finite number: nan} {sense must be largest or smallest, got worst}}
 
+# PEAK EXCURSION
+# 7 mA under 5 % of ripple at f0 and 2 % at 2 f0, which a missing average would add to the peak.
+proc pairRecord {tStop excursions} {
+    set times [uniformGrid $tStop 1e-12]
+    set values [lmap t $times {
+        set factor 1.0
+        foreach {start percent} $excursions {
+            set factor [expr {$factor * [bump $t $start $percent]}]
+        }
+        expr {7e-3 * ($factor + 0.05 * sin(2.0 * $::pi * $::f0 * $t + 0.4) + 0.02 * sin(4.0 * $::pi * $::f0 * $t))}
+    }]
+    list $times $values
+}
+
+test peak-1 {a rise under ripple, a deeper dip beside it} -body {
+    lassign [pairRecord 12e-9 {3.5e-9 3.0 8e-9 -5.0}] times values
+    set peak [rfpost::peakRise $times $values $f0 8 7e-3 1e-9 11.5e-9]
+    list [dict get $peak percent] [expr {[dict get $peak time] > 4e-9 && [dict get $peak time] < 5.5e-9}]
+} -match near -result [near {3.0 1} 0.01]
+
+test peak-2 {the larger of two rises in both orders, a dip alone, a level below the reference} -body {
+    lassign [pairRecord 12e-9 {3e-9 2.0 7e-9 3.0}] times values
+    set later [rfpost::peakRise $times $values $f0 8 7e-3 1e-9 11.5e-9]
+    lassign [pairRecord 12e-9 {3e-9 3.0 7e-9 2.0}] times values
+    set earlier [rfpost::peakRise $times $values $f0 8 7e-3 1e-9 11.5e-9]
+    lassign [pairRecord 12e-9 {5e-9 -4.0}] times values
+    set dip [rfpost::peakRise $times $values $f0 8 7e-3 1e-9 11.5e-9]
+    set low [rfpost::peakRise $times $values $f0 8 [expr {7e-3 / 0.95}] 1e-9 11.5e-9]
+    list [dict get $later percent] [expr {[dict get $later time] > 7e-9}] [dict get $earlier percent] \
+        [expr {[dict get $earlier time] < 7e-9}] [dict get $dip percent] [dict get $low percent]
+} -match near -result [near {3.0 1 3.0 1 0.0 -5.0} 0.01]
+
+test peak-3 {negated record, bad settings, short or outside span, unequal lengths} -body {
+    lassign [pairRecord 4e-9 {}] times values
+    set negated [lmap value $values {expr {-$value}}]
+    list [errorOf {rfpost::peakRise $times $negated $f0 8 -7e-3 1e-9 3e-9}] \
+        [errorOf {rfpost::peakRise $times $values $f0 8 0.0 1e-9 3e-9}] \
+        [errorOf {rfpost::peakRise $times $values $f0 2.5 7e-3 1e-9 3e-9}] \
+        [errorOf {rfpost::peakRise $times $values 0.0 8 7e-3 1e-9 3e-9}] \
+        [errorOf {rfpost::peakRise $times $values $f0 8 7e-3 1e-9 1.2e-9}] \
+        [errorOf {rfpost::peakRise $times $values $f0 8 7e-3 3e-9 5e-9}] \
+        [errorOf {rfpost::peakRise [lrange $times 1 end] $values $f0 8 7e-3 1e-9 3e-9}]
+} -result {{reference must be finite and positive, got -7e-3} {reference must be finite and positive, got 0.0}\
+    {cycles must be a whole number of at least 1, got 2.5} {tone frequency must be positive, got 0.0}\
+    {1e-09 s to 1.2e-09 s holds 4 cycles, fewer than the 8 of a window}\
+    {window 3.99482e-09 s to 4.03627e-09 s does not lie inside the record 0 s to 4e-09 s}\
+    {4000 times but 4001 values}}
+
 # END TO END: MODE CHANGE
 # Settling: tau 0.8 ns to low gain and 0.5 ns back, so the change to low gain is the worst,
 # and ready comes 16 ns after each edge. The base rings 2 mV at 19 GHz and decays with
@@ -386,8 +441,8 @@ test modechange-1 {figures of a known record} -body {
     dict set found cm_ring_uv [expr {[dict get $found cm_ring_uv] / 1000.0}]
     list $status $err [dict keys $found] {*}[dict values $found]
 } -match near -result [near [list 0 {} {gain_high_db gain_low_db step_db settle_ns ready_margin_ns cm_ring_db\
-    cm_ring_uv ipair_change_pct vbias_change_pct} 15.0 2.0 13.0 $settleLow [expr {16.0 - $settleLow}] 0.0 0.1 \
-    0.8 0.3] 0.03]
+    cm_ring_uv ipair_change_pct ipair_peak_pct vbias_change_pct} 15.0 2.0 13.0 $settleLow [expr {16.0 - $settleLow}] \
+    0.0 0.1 0.8 0.5 0.3] 0.03]
 
 test modechange-2 {each settling against its own closed form} -body {
     lassign [runPost modechange [modechangeRun modechange2 tau_1 0.3e-9 tau_2 1.0e-9]] status out err
@@ -466,6 +521,36 @@ test modechange-10 {a third gate edge} -body {
     lassign [runPost modechange $folder] status out err
     list $status [figures $out] [string match "*expected a gate edge to low gain and one back*found 4*" $err]
 } -result {1 {} 1}
+
+test modechange-12 {the worst peak of the two changes, in both orders} -body {
+    set results {}
+    foreach {first second} {2.0 1.0 1.0 2.0} {
+        lassign [runPost modechange [modechangeRun modechange12 peak_1 $first peak_2 $second]] status out err
+        lappend results $status [regexp -all -inline -- {peak ([-+][0-9.]+) %} $out] \
+            [dict get [figures $out] ipair_peak_pct]
+    }
+    set results
+} -match near -result [near {0 {{peak +2.000 %} +2.000 {peak +1.000 %} +1.000} 2.0\
+    0 {{peak +1.000 %} +1.000 {peak +2.000 %} +2.000} 2.0} 0.01]
+
+test modechange-13 {a dip in the pair current is no peak} -body {
+    lassign [runPost modechange [modechangeRun modechange13 peak_1 -3.0 peak_2 -3.0 ipair_1 -0.5]] status out err
+    list $status [dict get [figures $out] ipair_peak_pct]
+} -match near -result [near {0 0.0} 0.01]
+
+test modechange-14 {missing or garbled pair current} -body {
+    set folder [modechangeRun modechange14]
+    set path [file join $folder modechange.dat]
+    set text [readText $path]
+    writeText $path [regsub { iamp } $text { i_amp }]
+    set missing [runPost modechange $folder]
+    set lines [split $text \n]
+    set line [lindex $lines 5000]
+    lset lines 5000 [lreplace $line 8 8 14.2mA]
+    writeText $path [join $lines \n]
+    list $missing [runPost modechange $folder]
+} -match glob -result {{1 {} {modechange: modechange.dat: no column iamp (columns: *)}}\
+    {1 {} {modechange: modechange.dat line 5001 column iamp: cannot read "14.2mA" as a number}}}
 
 test modechange-11 {no run folder} -body {
     runPost modechange
