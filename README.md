@@ -122,13 +122,14 @@ modechange bench, same run), and the logic's own benches run in Icarus:
 | Gain step of the mode change, every corner | 10 to 16 dB | 11.19 and 14.65 dB | slow_hot, skew_over_cold |
 | ready's rise after the output settles within 0.5 dB, typical | at least 0 ns | 66.82 ns | typical |
 | ready's rise after the output settles within 0.5 dB, every corner | at least 0 ns | 64.10 ns | slow_cold |
-| Failed checks of the logic testbench | 0 | 0 of 29,054 | |
+| Failed checks of the logic testbench and reset test | 0 | 0 of 29,054 | |
 | Logic outputs unknown after reset, RTL and gates | 0 | 0 | |
 
 Every row is met, in both states and at every corner. The rows on the logic's routing and slack
 stand open in signoff/pending, because the logic has not been through the kit's OpenROAD flow
 yet, so `signoff run signoff/remneut.toml` ends in SIGNOFF OPEN. The datasheet,
-doc/datasheet.rst, gives every figure at every corner in both states, the operating point with
+doc/datasheet.rst, gives every figure at every corner in both states (the model and the
+dynamic range in the high-gain state), the operating point with
 what the bench reference delivers, the 200-seed isolation spread, the model's parameters and
 the dynamic-range budget, with the plots.
 
