@@ -14,10 +14,6 @@ namespace eval modechange {
     variable rampRing 1e-9          ;# after a tone's ramp, left out of the ring's peak
 }
 
-proc modechange::valueAt {times values t} {
-    rfpost::interpolate $times $values $t
-}
-
 rfpost::run modechange {
     set folder [rfpost::folder $argv]
 
@@ -51,7 +47,7 @@ rfpost::run modechange {
     }
     foreach chirp $chirps {
         lassign $chirp t sense
-        if {$sense == 1 && [modechange::valueAt $time $record(ready) $t] < 0.5} {
+        if {$sense == 1 && [rfpost::interpolate $time $record(ready) $t] < 0.5} {
             rfpost::fail [format "chirp_active rises at %.4g ns while ready is low" [expr {$t * 1e9}]]
         }
     }
@@ -65,10 +61,10 @@ rfpost::run modechange {
         set toneOff [rfpost::param $params tone_off_$index]
         set label [format "change to %s gain at %.3f ns" $state [expr {$tEdge * 1e9}]]
         rfpost::within $label {
-            if {[modechange::valueAt $time $record(ready) $tEdge] >= 0.5} {
+            if {[rfpost::interpolate $time $record(ready) $tEdge] >= 0.5} {
                 rfpost::fail "ready is still high at the gate edge"
             }
-            if {[modechange::valueAt $time $record(chirp) $tEdge] >= 0.5 * $vdd} {
+            if {[rfpost::interpolate $time $record(chirp) $tEdge] >= 0.5 * $vdd} {
                 rfpost::fail "the gate moves inside a chirp"
             }
             set tReady [rfpost::nextCrossing $readies $tEdge 1]

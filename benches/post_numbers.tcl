@@ -231,6 +231,14 @@ proc rfpost::interpolate {xs ys x} {
 
 # POST SCRIPTS
 
+# A variable that signoff sets for a command bench
+proc rfpost::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
 proc rfpost::folder {arguments} {
     if {[llength $arguments] > 1} {
         fail "expected at most one argument, the run folder; got: $arguments"

@@ -11,13 +11,6 @@ namespace eval modelbench {
     variable seed 1
 }
 
-proc modelbench::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        rfpost::fail "$name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 # DECKS
 # Each deck is the bench's own file with its amplifier include replaced by the corner's header,
 # the extracted netlist, the top level and the supplies.
@@ -101,10 +94,10 @@ if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info scr
 }
 
 rfpost::run model {
-    set header [modelbench::environment SIGNOFF_HEADER]
-    set netlist [modelbench::environment SIGNOFF_NETLIST]
-    set folder [modelbench::environment SIGNOFF_DIR]
-    modelbench::environment SPICE_USERINIT_DIR
+    set header [rfpost::environment SIGNOFF_HEADER]
+    set netlist [rfpost::environment SIGNOFF_NETLIST]
+    set folder [rfpost::environment SIGNOFF_DIR]
+    rfpost::environment SPICE_USERINIT_DIR
     foreach path [list $header $netlist $folder] {
         if {![file exists $path]} {
             rfpost::fail "$path does not exist"

@@ -9,13 +9,6 @@ namespace eval logicbench {
     variable chirps 200
 }
 
-proc logicbench::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        rfpost::fail "$name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 # The testbenches take the count from the RTL, so every check follows its default.
 proc logicbench::readyCycles {path} {
     set found [regexp -all -inline -line {^\s*parameter\s+int\s+READY_CYCLES\s*=\s*([0-9]+)\M} \
@@ -126,11 +119,11 @@ if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info scr
 }
 
 rfpost::run logic {
-    set folder [file normalize [logicbench::environment SIGNOFF_DIR]]
+    set folder [file normalize [rfpost::environment SIGNOFF_DIR]]
     if {![file isdirectory $folder]} {
         rfpost::fail "$folder does not exist"
     }
-    set cellModels [file join [logicbench::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set cellModels [file join [rfpost::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     foreach name {sg13g2_stdcell.v sg13g2_udp.v} {
         if {![file isfile [file join $cellModels $name]]} {
             rfpost::fail "$name not found in $cellModels"

@@ -143,6 +143,18 @@ test interpolate-1 {inside, on a sample, outside} -body {
         [errorOf {rfpost::interpolate {0 1 3} {10 20 0} 3.5}]
 } -result {10.0 20.0 {cannot interpolate at 3.5 outside [0, 3]}}
 
+# COMMAND BENCH ENVIRONMENT
+test environment-1 {a set variable is returned, a missing or empty one fails} -body {
+    set name REMNEUT_TEST_VARIABLE
+    set env($name) /run/folder
+    set results [list [rfpost::environment $name]]
+    set env($name) ""
+    lappend results [errorOf {rfpost::environment $name}]
+    unset env($name)
+    lappend results [errorOf {rfpost::environment $name}]
+} -result {/run/folder {REMNEUT_TEST_VARIABLE is not set: run this bench through signoff}\
+    {REMNEUT_TEST_VARIABLE is not set: run this bench through signoff}}
+
 # CLEANUP
 file delete -force $scratch
 cleanupTests
