@@ -497,3 +497,14 @@ the fast_cold peak (``signoff sim`` runs, extracted core, branches in schematic)
 
 The loop loses less than 0.1 dB at the peak. The switch passes through its partly-on state
 during the edge, which neither run holds, but both states bracket it.
+
+Benches that did not know the low-gain state
+--------------------------------------------
+
+Two benches stopped once the branches were in. The compression post always printed the
+collector amplitude at -23 dBm, which lies below the low-gain sweep's first step at -20 dBm, so
+the low-gain P1dB row got no value. The post now prints that figure only for a sweep that starts
+at or below -23 dBm, and a high-gain sweep that ends below -23 dBm still fails. The model bench
+listed only the core and the matching networks as its cells, so signoff gave its netlist no step
+branches and every derived deck would have stopped on an unknown subcircuit. The two step cells
+are now in its list.
