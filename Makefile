@@ -71,7 +71,12 @@ typical: netlist gds synth cosim
 	  grep -E "^$$bench typical:" build/typical/benches.txt || status=1; \
 	done; \
 	if [ $$status -ne 0 ]; then cat build/typical/benches.txt; exit 1; fi
-	@echo; echo "Results at typical, extracted core:"; grep '^row ' build/typical/benches.txt | sort -u
+	@echo; echo "Results at typical. signoff labels every row of this models configuration 'schematic'; they simulate:"
+	@echo "  transistor rows: remneut_core (pair, feed, mirror, base step branch) and remneut_step_port extracted,"
+	@echo "    the matching networks and their coils in schematic"
+	@echo "  model rows: the real-number model in Icarus, set from those transistors at the corner"
+	@echo "  logic rows: the RTL and its testbenches in Icarus; modechange runs the synthesised netlist"
+	@echo; grep '^row ' build/typical/benches.txt | sort -u
 
 # UNIT TESTS
 test:
@@ -98,13 +103,20 @@ powerup: netlist gds
 	signoff sim $(CONFIG) powerup --corner slow_cold 2>&1 | tee build/records/powerup_slow_cold.txt
 
 # CROSSINGS, OUTSIDE CI
-# The lot-skew corners are corners of remneut.toml, so CI already runs them.
+# The lot-skew corners are corners of remneut.toml, so CI already runs them. Each short bench runs
+# in both gain states; biasloop and function see the same bias in both, so they run once.
 CROSSINGS := fast_hot_low slow_cold_high
 crossings: netlist gds
 	@mkdir -p build/records
+	@rm -f build/records/crossings.txt
 	@for corner in $(CROSSINGS); do \
-	  for bench in sparam function cmloop biasloop; do \
+	  for bench in sparam function cmloop biasloop gainstep; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/records/crossings.txt; \
+	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	  done; \
+	  for bench in sparam cmloop; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --at lowgain=1 2>&1 | tee -a build/records/crossings.txt; \
+	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	  done; \
 	done
 
@@ -168,15 +180,19 @@ iip3: netlist gds
 	@cat build/records/iip3.txt
 
 # COMPRESSION STEP RECORD, OUTSIDE CI
-# The bench's 5 ns power steps against 40 ns steps, which read the settled gain, at typical and
-# at the corner with the lowest P1dB.
+# The bench's 5 ns power steps against 40 ns steps, which read the settled gain: high gain at
+# typical and at skew_over_cold (its lowest P1dB), low gain at skew_over_cold and fast_cold.
+RECORD_HIGH := typical skew_over_cold
+RECORD_LOW := skew_over_cold fast_cold
 compression-record: netlist gds
 	@mkdir -p build/records
-	signoff sim $(CONFIG) compression --corner typical,skew_over_cold -j $(JOBS) --out build/signoff/steps_short
-	signoff sim $(CONFIG) compression --corner typical,skew_over_cold --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long
+	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_HIGH)) -j $(JOBS) --out build/signoff/steps_short
+	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_HIGH)) --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long
+	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_LOW)) --at lowgain=1 -j $(JOBS) --out build/signoff/steps_short_low
+	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_LOW)) --at lowgain=1 --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long_low
 	tclsh benches/compression_record.tcl \
-	  typical build/signoff/steps_short/spec/compression/typical build/signoff/steps_long/spec/compression/typical_step_4e-08 \
-	  skew_over_cold build/signoff/steps_short/spec/compression/skew_over_cold build/signoff/steps_long/spec/compression/skew_over_cold_step_4e-08 \
+	  $(foreach corner,$(RECORD_HIGH),"$(corner), high gain" build/signoff/steps_short/spec/compression/$(corner) build/signoff/steps_long/spec/compression/$(corner)_step_4e-08) \
+	  $(foreach corner,$(RECORD_LOW),"$(corner), low gain" build/signoff/steps_short_low/spec/compression/$(corner)_lowgain_1.0 build/signoff/steps_long_low/spec/compression/$(corner)_lowgain_1.0_step_4e-08) \
 	  | tee build/records/compression_steps.txt
 
 # COMMON-MODE LOOP AT THE MODE CHANGE'S PEAK PAIR CURRENT, OUTSIDE CI

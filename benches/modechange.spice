@@ -70,7 +70,10 @@ Aoutputs [dlowgain dready] [lowgain_drive ready] output_bridge
 Rready ready 0 1meg
 
 * OUTPUT CELL
-* The flip-flop behind the buffer swings between the logic's own rails.
+* A dac_bridge swings between fixed levels, while the flip-flop behind the buffer swings between
+* vddd and vssd, which move on their bond wires. Bdrive scales the bridge's output onto those
+* rails. It is the one behavioural source at the boundary between the logic and the transistors,
+* and no other net of the logic or the amplifier is driven by one.
 Bdrive buffer_in vssd V = v(lowgain_drive) * (v(vddd) - v(vssd))
 Xbuffer lowgain buffer_in vddd vssd sg13g2_buf_4
 

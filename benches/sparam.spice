@@ -14,6 +14,8 @@ let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
 let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
 let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4)/2
 let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
+let scd11 = (s_1_1 - s_1_2 + s_2_1 - s_2_2)/2
+let scd21 = (s_3_1 - s_3_2 + s_4_1 - s_4_2)/2
 let determinant = sdd11*sdd22 - sdd12*sdd21
 let rollett = (1 - mag(sdd11)^2 - mag(sdd22)^2 + mag(determinant)^2)/(2*mag(sdd12*sdd21))
 
@@ -22,9 +24,13 @@ let rollett = (1 - mag(sdd11)^2 - mag(sdd22)^2 + mag(determinant)^2)/(2*mag(sdd1
 let gain = db(sdd21)
 let reverse = db(sdd12)
 let match = db(sdd11)
+let input_conversion = db(scd11)
+let output_conversion = db(scd21)
 meas sp sdd21_db find gain at=24.125e9
 meas sp sdd12_db max reverse from=24e9 to=24.25e9
 meas sp sdd11_db max match from=24e9 to=24.25e9
 meas sp k_min min rollett
+meas sp scd11_db max input_conversion from=24e9 to=24.25e9
+meas sp scd21_db max output_conversion from=24e9 to=24.25e9
 .endc
 .end
