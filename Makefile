@@ -23,15 +23,19 @@ netlist: $(NETLISTS)
 $(NETLISTS) &: $(CELLS:%=cells/%.sch) cells/coil.sym cells/coil_ct.sym cells/netlist.sh
 	bash cells/netlist.sh build/netlist
 
-# LAYOUT OF THE CORE
+# LAYOUT OF THE CORE AND THE PORT BRANCH
 # The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so
-# concurrent builds (the planted faults run side by side) each get a folder of their own.
+# concurrent builds (the planted faults run side by side, and make -j runs both layouts) each
+# get a folder of their own.
 KLAYOUT_TMP := $(CURDIR)/build/tmp
-KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT = mkdir -p $(KLAYOUT_TMP)/$(basename $(@F)) && TMPDIR=$(KLAYOUT_TMP)/$(basename $(@F)) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/remneut_core.gds
+LAYOUTS := remneut_core remneut_step_port
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/remneut_core.gds: layout/remneut_core.py
+gds: $(GDS)
+
+$(GDS): build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd output=$@
 
@@ -53,11 +57,11 @@ build/rtl/remneut_gain_ctrl_cosim.vvp: build/rtl/remneut_gain_ctrl.v benches/mod
 	  -l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v 2>&1 \
 	  | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 
-figures: doc/figures/remneut_core.png plots
+figures: $(LAYOUTS:%=doc/figures/%.png) plots
 
-doc/figures/remneut_core.png: layout/plot.py build/gds/remneut_core.gds
+$(LAYOUTS:%=doc/figures/%.png): doc/figures/%.png: layout/plot.py build/gds/%.gds
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r $< -rd input=build/gds/remneut_core.gds -rd output=$@
+	$(KLAYOUT) -r $< -rd input=build/gds/$*.gds -rd output=$@
 
 # TYPICAL CORNER
 # One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
@@ -78,10 +82,11 @@ test:
 	tclsh tests/all.tcl
 	$(PYTHON_EXE) tests/test_rules.py
 
-# OWN RULE CHECKS ON THE CORE
-CORE_GDS := build/gds/remneut_core.gds
+# OWN RULE CHECKS ON EACH DRAWN CELL
 rules: gds
-	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
+	@status=0; for gds in $(GDS); do \
+	  $(PYTHON_EXE) layout/rules.py $$gds || status=1; \
+	done; exit $$status
 
 # SIGN-OFF
 check: test netlist gds rules synth cosim
