@@ -11,7 +11,9 @@ RESISTOR_W = 0.5
 # FLOORPLAN
 # The caps sit side by side above the axis' device row. Below them Ra, Msw and Rb, then the hold
 # resistors, the vss trunk and the Rg chain. Everything on the right is the mirror of the left.
-CAP_GAP = 4.0                  # between the two MIMs
+# The caps stand 10 um apart because at 4 um their top plates coupled 1.15 fF across the port,
+# which cost 0.12 dB of the low-gain match.
+CAP_GAP = 10.0                 # between the two MIMs
 SERIES_Y = -2.0                # bottom edge of the Ra and Rb bodies
 SERIES_X = 3.2                 # inner edge of the Ra and Rb bodies from the axis
 SWITCH_Y = SERIES_Y - 0.28 - 1.425  # switch centred on the inner contacts of Ra and Rb
