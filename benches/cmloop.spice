@@ -14,7 +14,7 @@ Routn rfoutn 0 50
 
 * CORE, BOTH SIDES DRIVEN TOGETHER
 Xreference2 iref2 vddref 0 bench_reference scale={iref_scale}
-Xcore base base coll coll iref2 0 remneut_core
+Xcore base base coll coll iref2 lowgain 0 remneut_core
 Vbase base 0 dc 0.85 ac 0
 Vcoll coll 0 dc 1.2 ac 0
 
@@ -23,10 +23,9 @@ Vcoll coll 0 dc 1.2 ac 0
 Cwire_base base 0 4f
 Cwire_coll coll 0 4f
 
-* STEP BRANCHES
-* Both ends of each branch sit on one common-mode node, so only the channel's hold resistors and
-* junctions load it. The shorted input port needs no port branch.
-Xstep_base base base lowgain 0 remneut_step_base
+* PORT STEP BRANCHES
+* The base branch is in the core. Both ends of each branch sit on one common-mode node, so only
+* the channel's hold resistors and junctions load it. The shorted input port needs no port branch.
 Xstep_port25 port25 port25 lowgain 0 remneut_step_port
 Xstep_portopen portopen portopen lowgain 0 remneut_step_port
 

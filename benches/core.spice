@@ -2,7 +2,8 @@ remneut core alone: differential reverse transfer between 50 ohm ports at bases 
 .include ../spice/remneut_core.spice
 .include supplies.spice
 
-Xcore bp bn cp cn iref 0 remneut_core
+Xcore bp bn cp cn iref lowgain 0 remneut_core
+Vlowgain lowgain 0 dc 0
 
 * BIAS TEES
 * Ideal bench parts, far from 24 GHz: the collectors sit at vdd as behind the output coil,

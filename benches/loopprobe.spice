@@ -5,6 +5,7 @@ remneut bias loop probe: double injection at the base of QR
 * here, from make netlist.
 .include ../build/netlist/remneut_pair.spice
 .include ../build/netlist/remneut_feed.spice
+.include ../build/netlist/remneut_step_base.spice
 
 * MIRROR WITH THE PROBE BREAK
 * A copy of remneut_mirror with Rm8 ending at rm instead of the base of QR. signoff replaces
@@ -24,17 +25,17 @@ XRm8 m7 rm vss rppd w=0.5e-6 l=10e-6 b=0
 .ends probe_mirror
 
 * CORE AND TOP WITH THE PROBED MIRROR
-.subckt probe_core bp bn cp cn iref rm base vss
+.subckt probe_core bp bn cp cn iref lowgain rm base vss
 Xpair bp bn cp cn vss remneut_pair
 Xfeed iref bp bn vss remneut_feed
 Xmirror iref rm base vss probe_mirror
+Xstep_base bp bn lowgain vss remneut_step_base
 .ends probe_core
 
 .subckt probe_top rfinp rfinn rfoutp rfoutn iref lowgain vdd rm base vss
 Xmatch_in rfinp rfinn bp bn vss remneut_match_in
-Xcore bp bn cp cn iref rm base vss probe_core
+Xcore bp bn cp cn iref lowgain rm base vss probe_core
 Xmatch_out cp cn rfoutp rfoutn vdd vss remneut_match_out
-Xstep_base bp bn lowgain vss remneut_step_base
 Xstep_port rfinp rfinn lowgain vss remneut_step_port
 Cwire_bp bp vss 2f
 Cwire_bn bn vss 2f

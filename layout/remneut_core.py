@@ -14,6 +14,11 @@ RD = {"w": "2u", "l": "0.8u", "b": "0"}
 CDEC_SIDE = 36.0
 CFF_SIDE = 5.0
 CDAMP_SIDE = 4.0
+STEP_CAP_SIDE = 12.5
+STEP_R = {"w": "20u", "l": "0.5u", "b": "0"}
+HOLD_SEGMENT = {"w": "0.5u", "l": "19u", "b": "0"}   # two in series a side
+GATE_SEGMENT = {"w": "0.5u", "l": "31u", "b": "0"}   # ten in series
+SWITCH = {"w": "10u", "l": "0.13u", "ng": "5"}
 
 # CURRENT DENSITY
 # Straps are sized for the bias of 0.94 mA a unit, with the limits of the SG13G2
@@ -48,7 +53,7 @@ SHIELD_W = 0.5
 
 # LAYERS
 LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "Cont": (6, 0),
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
     "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
     "TV1": (125, 0), "TM1": (126, 0),
@@ -321,5 +326,97 @@ box("TM1", cdec_x + 1.15, vbias_y - 0.85, cdec_x + 2.85, plate.bottom + 1.0)
 stack("M2", "TM1", cdec_x + 1.15, vbias_y - 0.85, cdec_x + 2.85, vbias_y + 0.85)
 stack("M3", "M5", VSS_X - BAR_W / 2, -2.0, VSS_X + BAR_W / 2, 2.0)
 box("M5", VSS_X - BAR_W / 2, -2.0, cdec_x + 1.0, 2.0)
+
+# LOW-GAIN STEP BRANCH
+# Ca and Cb hang below the base dampers, their top plates joined to the dampers' top plates by a
+# short TopMetal1 stub, so the bases gain almost no wire. Ra and Rb run under the lower edges of
+# the bottom plates to the switch on the axis, which is turned so that its drain fingers end on
+# the right and its source fingers on the left.
+step_x = BASE_X - 2.5                       # outer edge of Ca and Cb, under the damper plates
+ra_y = -28.9
+step_cap_y = ra_y + 1.0                     # bottom plates reach over the upper contacts of Ra and Rb
+ra_x = 2.7
+switch_y = ra_y - 1.3                       # lower edge of the switch's diffusion
+hold_y = ra_y + 1.7
+hold_x = (3.0, 5.0)
+gate_top = switch_y - 1.8
+gate_x = (1.0, 3.0, 5.0, 7.0, 9.0)
+pad_top = hold_y - 0.07 + 0.1
+
+step_cap = pcell("cmim", {"w": f"{STEP_CAP_SIDE}u", "l": f"{STEP_CAP_SIDE}u"})
+step_r = pcell("rppd", STEP_R)
+hold = pcell("rppd", HOLD_SEGMENT)
+gate = pcell("rppd", GATE_SEGMENT)
+for sign in (-1, 1):
+    cap_x = step_x - STEP_CAP_SIDE if sign > 0 else -step_x
+    place(step_cap, cap_x, step_cap_y)
+    x1, x2 = sorted((sign * (step_x - CDAMP_SIDE + 0.11), sign * (step_x - 0.11)))
+    box("TM1", x1, step_cap_y + STEP_CAP_SIDE - 2.0, x2, PORT_Y - 0.5)
+
+    # Ra, Rb: upper contacts to the bottom plate
+    place(step_r, ra_x if sign > 0 else -ra_x - 20.0, ra_y)
+    x1, x2 = sorted((sign * (step_x - STEP_CAP_SIDE - 0.4), sign * (step_x - 0.2)))
+    stack("M1", "M5", x1, ra_y + 0.57, x2, ra_y + 0.93)
+
+    # hold resistors: lower ends to the channel and vss, joined at the top
+    for x in hold_x:
+        place(hold, sign * x - 0.25, hold_y)
+    x1, x2 = sorted((sign * (hold_x[0] - 0.23), sign * (hold_x[1] + 0.23)))
+    box("M1", x1, hold_y + 19.07, x2, hold_y + 19.43)
+    x1, x2 = sorted((sign * (hold_x[1] - 0.23), sign * (hold_x[1] + 0.23)))
+    stack("M1", "M3", x1, hold_y - 0.43, x2, hold_y - 0.07)
+    box("M3", x1, hold_y - 0.43, x2, hold_y + 0.8)
+
+    # channel pads: switch fingers, lower contacts of Ra or Rb, first hold segment
+    x1, x2 = sorted((sign * 0.455, sign * (ra_x + 0.75)))
+    box("M2", x1, switch_y, x2, pad_top)
+    x = sign * hold_x[0]
+    via_array("V1", x - 0.23, hold_y - 0.43, x + 0.23, hold_y - 0.07)
+    x = sign * (ra_x + 0.45)
+    via_array("V1", x - 0.25, ra_y - 0.43, x + 0.25, ra_y - 0.07)
+
+# switch fingers, drain strips (odd) to the right
+switch = pcell("nmos", SWITCH)
+top.insert(pya.DCellInstArray(switch.cell_index(), pya.DTrans(1, False, 1.0, switch_y)))
+for k in range(6):
+    y = switch_y + 0.15 + 0.51 * k
+    x = 0.6 if k % 2 else -0.6
+    box("M1", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
+    box("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+# gate fingers joined around the diffusion, contact on the axis below
+finger_end = switch_y + 0.34 + 0.51 * 4 + 0.13
+for sign in (-1, 1):
+    x1, x2 = sorted((sign * 1.15, sign * 1.37))
+    box("GatPoly", x1, switch_y - 0.5, x2, finger_end)
+box("GatPoly", -1.37, switch_y - 0.5, 1.37, switch_y - 0.28)
+box("GatPoly", -0.15, switch_y - 0.74, 0.15, switch_y - 0.28)
+box("Cont", -0.08, switch_y - 0.66, 0.08, switch_y - 0.5)
+box("M1", -0.13, gate_top + 0.07, 0.13, switch_y - 0.45)
+
+# substrate tie above the switch, vss down the axis from the line under the pair
+tie_y = switch_y + 2.85 + 0.65
+place(ptap, -0.39, tie_y)
+vss_y = tie_y + 0.15
+box("M3", -(hold_x[1] + 0.23), vss_y, hold_x[1] + 0.23, vss_y + 0.5)
+stack("M1", "M3", -0.25, vss_y, 0.25, vss_y + 0.5)
+box("M4", -0.5, vss_y, 0.5, shields[0][1])
+stack("M3", "M4", -0.5, vss_y, 0.5, vss_y + 0.5)
+stack("M2", "M4", -0.5, shields[0][0], 0.5, shields[0][1])
+
+# Rg in two halves: lowgain enters at x = -1, the chain runs out to the left, crosses below and
+# returns from the right to the gate at x = +1.
+for sign in (-1, 1):
+    for x in gate_x:
+        place(gate, sign * x - 0.25, gate_top - 31.0)
+    for k in range(len(gate_x) - 1):
+        y = gate_top - 31.43 if k % 2 == 0 else gate_top + 0.07
+        x1, x2 = sorted((sign * (gate_x[k] - 0.23), sign * (gate_x[k + 1] + 0.23)))
+        box("M1", x1, y, x2, y + 0.36)
+    x = sign * gate_x[-1]
+    stack("M1", "M2", x - 0.23, gate_top - 31.43, x + 0.23, gate_top - 31.07)
+box("M2", -gate_x[-1] - 0.23, gate_top - 31.43, gate_x[-1] + 0.23, gate_top - 31.07)
+box("M1", -0.13, gate_top + 0.07, gate_x[0] + 0.23, gate_top + 0.43)
+label("M1", "lowgain", -gate_x[0], gate_top + 0.25)
 
 layout.write(output)

@@ -1,13 +1,10 @@
 * remneut top level
 .subckt remneut rfinp rfinn rfoutp rfoutn iref lowgain vdd vss
 Xmatch_in rfinp rfinn bp bn vss remneut_match_in
-Xcore bp bn cp cn iref vss remneut_core
+Xcore bp bn cp cn iref lowgain vss remneut_core
 Xmatch_out cp cn rfoutp rfoutn vdd vss remneut_match_out
 
-* LOW-GAIN STEP
-* The base branch sits on the core's base nets here because the drawn core does not hold it
-* yet. It moves into remneut_core when the core is drawn again with it.
-Xstep_base bp bn lowgain vss remneut_step_base
+* LOW-GAIN STEP, PORT BRANCH
 Xstep_port rfinp rfinn lowgain vss remneut_step_port
 
 * PORT WIRE ESTIMATES

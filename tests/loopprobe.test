@@ -257,7 +257,7 @@ test loopprobe-10 {the probed core matches remneut_core but for its mirror} -bod
     set coreRest [lsearch -all -inline -not -glob $core "Xmirror *"]
     set copyRest [lsearch -all -inline -not -glob $copy "Xmirror *"]
     list [expr {$coreRest eq $copyRest}] [llength $coreRest] [llength $copy]
-} -result {1 2 3}
+} -result {1 3 4}
 
 test loopprobe-11 {the probed top matches remneut but for its core} -body {
     set root [file dirname $testsDir]
@@ -266,7 +266,7 @@ test loopprobe-11 {the probed top matches remneut but for its core} -body {
     set topRest [lsearch -all -inline -not -glob $top "Xcore *"]
     set copyRest [lsearch -all -inline -not -glob $copy "Xcore *"]
     list [expr {$topRest eq $copyRest}] [llength $topRest] [llength $copy]
-} -result {1 8 9}
+} -result {1 7 8}
 
 # CLEANUP
 file delete -force $scratch

@@ -12,7 +12,7 @@ set drawnCells {
     remneut_mirror     {vbias vss}                {npn13G2 1 cap_cmim 1 rppd 8}
     remneut_match_in   {rfp rfn bp bn vss}        {cap_cmim 4 coil 2}
     remneut_match_out  {cp cn rfp rfn vdd vss}    {coil_ct 1 cap_cmim 5 rppd 2}
-    remneut_step_base  {a b lowgain vss}          {cap_cmim 2 rppd 5 sg13_lv_nmos 1}
+    remneut_step_base  {a b lowgain vss}          {cap_cmim 2 rppd 16 sg13_lv_nmos 1}
     remneut_step_port  {a b lowgain vss}          {cap_cmim 2 rppd 5 sg13_lv_nmos 1}
 }
 
