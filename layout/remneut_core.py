@@ -354,9 +354,12 @@ for sign in (-1, 1):
     box("TM1", x1, step_cap_y + STEP_CAP_SIDE - 2.0, x2, PORT_Y - 0.5)
 
     # Ra, Rb: upper contacts to the bottom plate
+    # Three short via stacks rather than one along the contact, whose edges cost a few fF of
+    # fringe to the substrate.
     place(step_r, ra_x if sign > 0 else -ra_x - 20.0, ra_y)
-    x1, x2 = sorted((sign * (step_x - STEP_CAP_SIDE - 0.4), sign * (step_x - 0.2)))
-    stack("M1", "M5", x1, ra_y + 0.57, x2, ra_y + 0.93)
+    for offset in (1.0, 6.25, 11.5):
+        x = sign * (step_x - STEP_CAP_SIDE + offset)
+        stack("M1", "M5", x - 0.4, ra_y + 0.57, x + 0.4, ra_y + 0.93)
 
     # hold resistors: lower ends to the channel and vss, joined at the top
     for x in hold_x:
@@ -368,19 +371,24 @@ for sign in (-1, 1):
     box("M3", x1, hold_y - 0.43, x2, hold_y + 0.8)
 
     # channel pads: switch fingers, lower contacts of Ra or Rb, first hold segment
-    x1, x2 = sorted((sign * 0.455, sign * (ra_x + 0.75)))
+    x1, x2 = sorted((sign * 1.455, sign * (ra_x + 0.75)))
     box("M2", x1, switch_y, x2, pad_top)
     x = sign * hold_x[0]
     via_array("V1", x - 0.23, hold_y - 0.43, x + 0.23, hold_y - 0.07)
     x = sign * (ra_x + 0.45)
     via_array("V1", x - 0.25, ra_y - 0.43, x + 0.25, ra_y - 0.07)
 
-# switch fingers, drain strips (odd) to the right
+# switch fingers, drain strips (odd) out to the right and source strips to the left
+# Each strip takes its via beyond the diffusion, where it has no neighbour of the other net, so
+# drain and source couple less than through vias between the fingers.
 switch = pcell("nmos", SWITCH)
 top.insert(pya.DCellInstArray(switch.cell_index(), pya.DTrans(1, False, 1.0, switch_y)))
 for k in range(6):
     y = switch_y + 0.15 + 0.51 * k
-    x = 0.6 if k % 2 else -0.6
+    sign = 1 if k % 2 else -1
+    x1, x2 = sorted((sign * 0.9, sign * 1.745))
+    box("M1", x1, y - 0.08, x2, y + 0.08)
+    x = sign * 1.6
     box("M1", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
     box("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
