@@ -9,15 +9,18 @@ With Lin they transform the 50 ohm
 port down to the base resistance.
 The port step branch adds its off
 capacitance to them.} -420 220 0 0 0.3 0.3 {}
-T {Cbp, Cbn 20 x 20 um, 603 fF.
-The DC block is -11 ohm at
-24 GHz, which Lin absorbs.} -100 220 0 0 0.3 0.3 {}
-T {Lp, Ln 560 pH (Lin), Q 12. Lin
+T {Cbp, Cbn 24 x 24 um, 868 fF.
+The DC block is -7.6 ohm at
+24 GHz, which Lin absorbs. The
+larger block won 0.1 dB of gain
+at slow_hot after the drawing.} -100 220 0 0 0.3 0.3 {}
+T {Lp, Ln 490 pH (Lin), Q 12. Lin
 series-resonates the extracted base
-capacitance and the base step
-branch's off capacitance. 560 pH
-sets Sdd11 about equal at slow_hot
-and fast_cold.} 160 220 0 0 0.3 0.3 {}
+capacitance with the drawn base
+branch. 490 pH gives the most gain
+at slow_hot that keeps Sdd11 below
+-9 dB at every corner in both
+states.} 160 220 0 0 0.3 0.3 {}
 N -400 0 -200 0 {lab=rfp}
 N -200 0 -30 0 {lab=rfp}
 N 30 0 120 0 {lab=xp}
@@ -49,21 +52,21 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 0 3 1 {name=Cbp
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=24e-6
+l=24e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 400 3 1 {name=Cbn
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=24e-6
+l=24e-6
 m=1
 spiceprefix=X}
 C {cells/coil.sym} 240 0 3 1 {name=Lp
-l=560p
+l=490p
 spiceprefix=X}
 C {cells/coil.sym} 240 400 3 1 {name=Ln
-l=560p
+l=490p
 spiceprefix=X}
 C {lab_pin.sym} -200 60 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=xp}

@@ -10,11 +10,11 @@ extracted collector capacitance
 and the damper caps to 24.1 GHz.} -490 30 0 0 0.3 0.3 {}
 T {Cv 30 x 30 um, 1.35 pF,
 decouples the centre tap.} -490 320 0 0 0.3 0.3 {}
-T {Rl 2 x 0.6 um, 113 ohm across the
-collectors. It holds Sdd21 near 15.4 dB
-at 0.94 mA a unit rather than the 25 dB
-of the bare network, for isolation
-margin at the lot skews.} 20 30 0 0 0.3 0.3 {}
+T {Rl 2 x 0.63 um, about 117 ohm across
+the collectors. It holds Sdd21 near
+14.5 dB at 0.94 mA a unit rather than
+the 25 dB of the bare network, for
+isolation margin at the lot skews.} 20 30 0 0 0.3 0.3 {}
 T {Cdp, Cdn 16 x 16 um, 387 fF each.
 The collector common-mode damper
 is tuned out differentially by the coil.} 670 70 0 0 0.3 0.3 {}
@@ -61,7 +61,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rl
 w=2e-6
-l=0.6e-6
+l=0.63e-6
 model=rppd
 body=vss
 spiceprefix=X
