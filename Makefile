@@ -203,8 +203,8 @@ compression-record: netlist gds
 # COMMON-MODE LOOP AT THE MODE CHANGE'S PEAK PAIR CURRENT, OUTSIDE CI
 # The pair current rises by about 0.95 of a reference step, so the default is the first
 # half-percent step whose function-bench pair current reaches modechange's ipair_peak_pct at
-# fast_cold (3.86 %). cmloop runs both gain states, at scale 1 and at the peak.
-PEAK_SCALE ?= 1.045
+# fast_cold (3.24 % on the drawn branches). cmloop runs both gain states, at scale 1 and at the peak.
+PEAK_SCALE ?= 1.035
 cmloop-peak: netlist gds
 	@mkdir -p build/records
 	set -o pipefail; signoff sim $(CONFIG) cmloop --corner fast_cold,skew_over_cold --at iref_scale=1,$(PEAK_SCALE) \

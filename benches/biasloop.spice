@@ -1,6 +1,10 @@
 remneut bias loop: a fast step of the reference current, read at v(iref)
 .include amplifier.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 * The run starts from the operating point at the corner's vdd and reference, and the step comes
 * after 32 ns, six self-heating time constants of npn13G2.
 

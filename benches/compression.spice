@@ -1,6 +1,10 @@
 remneut input 1 dB compression from transient power steps at 24.125 GHz
 .include amplifier.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 * POWER STEPS
 * 1 dB steps from -30 dBm available at 30 ns, or from -20 dBm in the low-gain state, whose
 * P1dB lies about 13 dB higher. emf peak = sqrt(8 * 100 ohm * P)

@@ -1,6 +1,10 @@
 remneut transient function: power-up settling, then a -40 dBm tone at 24.125 GHz
 .include amplifier.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 * The run starts from the operating point at the corner's vdd and reference. Ramping from zero
 * stalls ngspice in npn13G2 self-heating at zero current, so the ramp is a separate target.
 

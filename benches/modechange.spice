@@ -4,6 +4,10 @@ remneut mode change: the gain control netlist in Icarus switches the low-gain br
 .include supplies.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 * Vamp reads the amplifier's current alone, without the logic's supply return.
 Vamp vdd vdd_amp dc 0
 Xdut rfinp rfinn rfoutp rfoutn iref lowgain vdd_amp 0 remneut

@@ -3,6 +3,10 @@ remneut power-up: vdd and the reference ramped from zero
 .include ../spice/remneut.spice
 .include reference.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 Vdd vdd 0 dc 0 pwl(0 0 20n {vdd})
 Vddref vddref 0 dc 0 pwl(0 0 20n {vdd})
 Xreference irefsrc vddref 0 bench_reference ramp_from=0 ramp_time=20n

@@ -1,6 +1,10 @@
 remneut two-tone intermodulation at 24.1 and 24.15 GHz from transient power steps
 .include amplifier.spice
 
+* KLU solves the 1 ps steps on the extracted layouts in half the time of the default solver,
+* with the same waveforms to a few nV.
+.option klu
+
 * POWER STEPS
 * Equal tones in 5 dB steps of 30 ns from -35 dBm each at 30 ns. Each tone's emf peak is
 * sqrt(8 * 100 ohm * P). A step holds 10 ns of settling and one 20 ns period of the 50 MHz spacing.

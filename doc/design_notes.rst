@@ -508,3 +508,91 @@ at or below -23 dBm, and a high-gain sweep that ends below -23 dBm still fails. 
 listed only the core and the matching networks as its cells, so signoff gave its netlist no step
 branches and every derived deck would have stopped on an unknown subcircuit. The two step cells
 are now in its list.
+
+Step branches drawn
+-------------------
+
+The base branch is drawn inside remneut_core, mirrored about the pair's axis under the base
+dampers. Ca and Cb (12.5 um MIMs) sit at x of 10.2 to 22.7 um each side, with their top plates
+joined to the dampers' top plates, and so to bp and bn, by a short TopMetal1 stub. Ra and Rb
+run under the lower edges of the bottom plates, the switch sits on the axis turned by 90
+degrees, and the hold resistors and the ten segments of Rg hang below it. lowgain is a port of
+the core, labelled on Metal1. The core grew from 7,560 to 13,104 um2, most of it the Rg chain.
+
+The port branch is a cell of its own, remneut_step_port (4,025 um2), with its own analog
+configuration. Its two 31.6 um MIMs stand side by side 10 um apart above the switch, the hold
+resistors and the Rg chain lie below a vss trunk, and the right half mirrors the left. Its own
+bench reads the differential on-resistance and off capacitance at 24.125 GHz, and the rows hold
+them to 72 to 173 ohm and 30 fF, the range over which the step and both matches stay inside
+their rows on the whole amplifier (the sweep is written beside the rows).
+
+Long rppd are drawn as straight segments in series, and the schematics carry the same segments
+(Rg of the base branch as ten of 31 um, of the port branch as eight of 31.25 um, each hold
+resistor as two of 19 um), so LVS and the extraction see the same devices. Each segment adds a
+head resistance, which only slows the gate edge a little.
+
+The extracted couplings of the pair did not move (collector to opposite base 0.896 and
+0.931 fF, collector to own base 0.399 and 0.407 fF, from ``signoff extract`` before and after).
+Isolation improved by 0.7 to 0.9 dB with the branch's capacitance at the bases, and K rose, so
+Cn stays at 13.4 fF.
+
+Gain lost to the drawn branches
+-------------------------------
+
+Drawn, the base branch took high-gain Sdd21 at slow_hot from 11.21 to 10.29 dB and Sdd11 there
+to -7.66 dB, which fails the input match row. With the port cell drawn as well, slow_hot gave
+9.95 dB and -6.72 dB (``signoff sim`` sparam on the extracted core and branches, networks in
+schematic). The extraction adds, a side, about 5.4 fF from Ca's bottom plate node to vss (the
+metal under the MIM and Ra's contact strip), 3.0 fF on the switch's drain, 1.13 fF from drain to
+source and 1.7 fF on each base from the stub's fringe. The port cell adds 12.9 fF from each
+bottom plate and 4.6 fF from each top plate to vss. Each femtofarad at a base cost about
+0.06 dB before retuning.
+
+In the drawing we tried the following:
+
+- Ra's via stack along the whole contact, then three short stacks (xa to vss 7.1 to 5.4 fF), and
+  the switch's vias outside the active area (drain to source 1.39 to 1.13 fF). Slow_hot went
+  from 10.14 to 10.29 dB, and this is what is drawn.
+- A Metal5 plate 1 um larger to catch the top plate's fringe gave 10.25 dB and was dropped.
+- The port cell's MIMs at a 4 um gap coupled 1.15 fF across the port. At 10 um apart the
+  low-gain Sdd11 improved by 0.11 to 0.13 dB at the four tightest corners.
+- A Metal5 ring around each port MIM added 1 fF on the bottom plate for 0.5 fF less on the
+  port, and was dropped. Ra and Rb of the port branch at 0.85 to 1.5 times and its MIMs from 18
+  to 40 um were all worse than the drawn sizes.
+
+Fewer switch fingers were not tried, because the strip-to-strip run equals W whatever the
+count and the drawn junctions already equal the schematic's. What remains is the plate
+capacitance of the MIMs that the step needs (236 fF and 1.5 pF a side), so the drawing cannot
+give the gain back. The input network can. A sweep on the extracted core and branches at all
+eight corners in both states (Lin 470 to 560 pH, Cshp 8.5 to 12.5 um, DC block 17 to 24 um)
+gave the most slow_hot gain with every Sdd11 below -9 dB at Lin 490 pH and a 24 um DC block,
+with Cshp unchanged: 11.18 dB. The load rppd went from 0.6 to 0.63 um (113 to about 117 ohm),
+which raised Sdd21 by 0.11 dB at every corner and cost as much isolation. The result is
+11.29 dB at slow_hot, with high-gain Sdd11 at -9.55 dB and low-gain Sdd11 at -9.09 dB at
+worst. The noise figure at slow_hot is 4.35 dB against 4.19 dB with schematic branches.
+
+Gain step at slow_hot
+---------------------
+
+The drawn base branch cost the high-gain state 0.9 dB at slow_hot and left the low-gain state
+where it was, and the retune then raised both states together. The step at slow_hot fell from
+11.23 to 10.27 dB, and the mode change reads 10.25 dB there, so the step rows hold with about
+0.25 dB. Scratch runs with the retuned network gave 10.36 dB with 13.5 um base MIMs and 9.87 dB
+with a narrower port Ra (4.5 um), and a 14.5 um base MIM overlapped its neighbours. A deeper
+step needs a lower resistance in the port branch, which pulls the low-gain match (-9.09 dB at
+skew_over_cold) toward its limit, so we kept the sizes. At skew_over_cold, where the step sets
+the low-gain P1dB row, it is 13.24 dB.
+
+Failures met while drawing the branches
+---------------------------------------
+
+- A TopMetal1 stub that overlapped the MIM top plates by 0.05 um left Ca and Cb off bp and bn in
+  LVS and broke MIM.e and TM1.b. The stub now overlaps both plates by 2 um.
+- The 4 um damper's top plate is smaller than its MIM, so a stub drawn to the MIM's edge left a
+  notch. The stub uses the top plate's own edges.
+- ``pya.DTrans(pya.DTrans.R90, ...)`` is refused, and the rotated switch needs the integer code,
+  ``DTrans(1, False, x, y)``.
+- The replica fault's row of eight units landed on Ra and Ca, so LVS failed for the wrong
+  reason. The patch places the row 8 um further right.
+- The port bench printed its on-resistance from an earlier plot as ``ac1.ac1.ron_diff_ohm``,
+  which signoff did not read. Each figure is now printed right after its own analysis.

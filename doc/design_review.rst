@@ -240,3 +240,42 @@ and networks in schematic.
      - modechange returns vddd and vssd each through 1 ohm and 1 nH, with 1 pF between them,
        and the controller's inputs arrive on vssd-referred pads.
      - modechange at every corner.
+   * - N1
+     - ``make`` labelled every row "extracted core" while the networks and the branches were
+       schematic, and signoff labels every row of the models configuration "schematic", so a
+       reader could not tell which netlist made a figure.
+     - minor
+     - ``make`` prints what each group of rows simulates: the transistor rows run the extracted
+       remneut_core (with the base branch) and remneut_step_port, with the matching networks in
+       schematic. The README and the datasheet say the same beside each table.
+     - The results tables of the README and the datasheet.
+   * - N2
+     - The low-gain match held only 1.3 dB at skew_over_cold on schematic branches without
+       mismatch.
+     - serious
+     - Both branches are drawn, the input network was retuned on their extraction, and
+       lowgain_match_mismatch and lowgain_isolation_mismatch sample 20 seeds in the low-gain
+       state at the four locked corners and the cold skews. The worst low-gain Sdd11 is
+       -9.09 dB (skew_over_cold), -9.05 dB with mismatch.
+     - lowgain_match, lowgain_match_mismatch and lowgain_isolation_mismatch.
+   * - N3
+     - The branches cost 0.43 dB of high-gain Sdd21 at slow_hot, and drawing them adds more.
+     - serious
+     - Drawn, they cost 1.26 dB at slow_hot before retuning. The drawing won back 0.15 dB and
+       could give no more (doc/design_notes.rst). Lin 490 pH, 24 um DC blocks and a load rppd
+       of 0.63 um bring slow_hot to 11.29 dB.
+     - gain at slow_hot on the extracted core and branches.
+   * - N4
+     - A behavioural source feeds the kit's buffer in modechange with no word of why, and a
+       second one could stand between analog blocks.
+     - minor
+     - The deck's comment gives the reason (the bridge cannot follow the moving vddd and vssd)
+       and states that it is the only one at the boundary.
+     - Reading benches/modechange.spice.
+   * - N5
+     - The 5 ns compression steps read the P1dB 0.13 to 0.20 dB high against 40 ns steps, while
+       the notes said 0.08 to 0.10 dB.
+     - minor
+     - ``make compression-record`` runs 40 ns steps in both states, and the note is rewritten
+       from its record.
+     - The compression record in doc/design_notes.rst.

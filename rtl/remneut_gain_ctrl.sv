@@ -2,6 +2,9 @@
 `timescale 1ns / 1ps
 
 module remneut_gain_ctrl #(
+    // The slowest corner settles within 0.5 dB 16 ns after the gate edge (slow_cold, extracted
+    // layouts). Eight periods at 100 MHz leave five times that, and by then the common-mode ring
+    // is 18 dB below its peak at every corner. The wait is nothing against a 1 ms chirp.
     parameter int READY_CYCLES = 8   // clk cycles of settling after each change
 ) (
 `ifdef USE_POWER_PINS
