@@ -108,8 +108,9 @@ powerup: netlist gds
 	signoff sim $(CONFIG) powerup --corner slow_cold 2>&1 | tee build/records/powerup_slow_cold.txt
 
 # CROSSINGS, OUTSIDE CI
-# The lot-skew corners are corners of remneut.toml, so CI already runs them. Each short bench runs
-# in both gain states; biasloop and function see the same bias in both, so they run once.
+# The lot-skew corners are corners of remneut.toml, so CI already runs them. sparam, cmloop and
+# compression rows carry at = {lowgain = 1} too, so each of those runs takes both gain states.
+# A missed row is recorded, and the loop goes on to the next case.
 CROSSINGS := fast_hot_low slow_cold_high
 crossings: netlist gds
 	@mkdir -p build/records
@@ -117,11 +118,6 @@ crossings: netlist gds
 	@for corner in $(CROSSINGS); do \
 	  for bench in sparam function cmloop biasloop gainstep; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/records/crossings.txt; \
-	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	  done; \
-	  for bench in sparam cmloop; do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --at lowgain=1 2>&1 | tee -a build/records/crossings.txt; \
-	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	  done; \
 	done
 

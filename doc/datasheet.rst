@@ -11,17 +11,18 @@ networks with coils of Q 12 match both sides to 100 ohm differential. Common-mod
 bases and at the collectors hold the common-mode loop that the neutralizing capacitors make
 regenerative.
 
-For near targets a low-gain state lowers the gain by 11 to 15 dB and raises the input P1dB to
-about -3 dBm. Two shunt branches of cap_cmim, rppd and an sg13_lv_nmos switch, one across the
+For near targets a low-gain state lowers the gain by 10 to 13 dB and raises the input P1dB to
+-4 dBm or more. Two shunt branches of cap_cmim, rppd and an sg13_lv_nmos switch, one across the
 bases and one across the input port, load the differential mode only, so the input match,
 isolation and both kinds of stability hold in both states. The gain control logic,
 remneut_gain_ctrl, changes the state only between chirps and holds ready low while the
 amplifier settles.
 
-Every figure below names the run that made it and says whether it comes from the extracted
-core, the schematic or the model. The core (pair, Cn, feed and mirror) is the extracted layout
-in every transistor figure. The matching networks hold the coil models, are never drawn and stay
-schematic, and the step branches are schematic until they are drawn.
+Every figure below names the run that made it and says whether it comes from an extracted
+layout, the schematic or the model. Two cells are drawn and extracted in every transistor
+figure: remneut_core (pair, Cn, feed, mirror and the base step branch) and remneut_step_port
+(the port step branch). The matching networks hold the coil models, are never drawn and stay
+schematic.
 
 Ports
 -----
@@ -79,42 +80,45 @@ Performance
 Each figure is the worst over the band where the row takes a band. Gain, isolation, match and
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
-bench. The figures come from ``signoff run signoff/remneut.toml``, run by ``make check`` in
-the clean-clone CI run of the commit that adds the low-gain mode. They are taken in the
-high-gain state, with the step branches present and switched off.
+bench. The figures come from ``signoff run signoff/remneut.toml``, run by ``make check`` on the
+commit that draws both step branches and retunes the input network (fdc7b11). They are taken in
+the high-gain state, with the step branches present and switched off. Scd21 is the conversion
+from a differential input to a common-mode output, worst of the 20 mismatch seeds.
 
-Locked corners, extracted core (IIP3 from the model):
+Locked corners, extracted core and port branch (IIP3 from the model):
 
 =======================================  ============  =======  =========  ========  =========
 Figure                                   Limit         typical  slow_cold  slow_hot  fast_cold
 =======================================  ============  =======  =========  ========  =========
-Sdd21 at 24.125 GHz (dB)                 at least 10   14.58    14.15      11.21     17.30
-abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -44.59   -43.93     -41.82    -47.64
-abs(Sdd12), worst of 20 seeds (dB)       at most -30   -41.09   -40.64
-Noise figure at 24.125 GHz (dB)          at most 5.5   3.02     2.80       4.19      2.12
-Input P1dB (dBm)                         at least -23  -15.39   -15.01     -13.71    -16.70
-IIP3, model (dBm)                        stretch -10   -6.07    -5.66      -4.38     -7.17
-Least K, 1 to 60 GHz                     above 1       14.85    14.48      15.46     14.09
-CM return ratio at 180 degrees (dB)      below 0       -11.65   -11.82     -16.37    -7.55
-Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -14.14   -12.79     -10.74    -10.16
-Transient gain, -40 dBm tone (dB)        at least 10   14.44    13.93      10.97     17.26
+Sdd21 at 24.125 GHz (dB)                 at least 10   14.52    14.13      11.29     17.09
+abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -44.63   -43.95     -41.75    -47.82
+abs(Sdd12), worst of 20 seeds (dB)       at most -30   -40.15   -39.70
+Noise figure at 24.125 GHz (dB)          at most 5.5   3.19     2.95       4.35      2.27
+Input P1dB (dBm)                         at least -23  -15.29   -14.93     -13.76    -16.44
+IIP3, model (dBm)                        stretch -10   -5.96    -5.59      -4.43     -6.94
+Least K, 1 to 60 GHz                     above 1       15.22    14.93      15.76     14.55
+CM return ratio at 180 degrees (dB)      below 0       -11.38   -11.53     -15.99    -7.37
+Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -16.09   -16.65     -13.63    -9.55
+Transient gain, -40 dBm tone (dB)        at least 10   14.41    13.94      11.07     17.08
+Scd21, worst of 20 seeds (dB)                          -23.71   -23.64
 =======================================  ============  =======  =========  ========  =========
 
-Lot-skew corners, extracted core (IIP3 from the model):
+Lot-skew corners, extracted core and port branch (IIP3 from the model):
 
 =======================================  ============  ===============  ==============  ==============  =============
 Figure                                   Limit         skew_under_cold  skew_under_hot  skew_over_cold  skew_over_hot
 =======================================  ============  ===============  ==============  ==============  =============
-Sdd21 at 24.125 GHz (dB)                 at least 10   13.98            11.34           18.14           15.16
-abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -33.68           -33.76          -35.36          -36.94
-abs(Sdd12), worst of 20 seeds (dB)       at most -30   -32.32                           -32.28
-Noise figure at 24.125 GHz (dB)          at most 5.5   2.59             3.88            2.35            3.52
-Input P1dB (dBm)                         at least -23  -14.96           -13.86          -17.33          -15.54
-IIP3, model (dBm)                        stretch -10   -5.54            -4.39           -7.90           -6.09
-Least K, 1 to 60 GHz                     above 1       4.14             5.77            3.42            5.74
-CM return ratio at 180 degrees (dB)      below 0       -11.59           -16.17          -7.73           -11.39
-Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -12.06           -13.27          -15.33          -15.04
-Transient gain, -40 dBm tone (dB)        at least 10   13.88            11.22           18.03           15.00
+Sdd21 at 24.125 GHz (dB)                 at least 10   13.91            11.34           17.93           15.08
+abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -33.74           -33.74          -35.54          -37.01
+abs(Sdd12), worst of 20 seeds (dB)       at most -30   -31.93                           -32.89
+Noise figure at 24.125 GHz (dB)          at most 5.5   2.77             4.08            2.49            3.69
+Input P1dB (dBm)                         at least -23  -14.85           -13.86          -17.03          -15.39
+IIP3, model (dBm)                        stretch -10   -5.43            -4.43           -7.41           -5.94
+Least K, 1 to 60 GHz                     above 1       4.23             5.83            3.54            5.89
+CM return ratio at 180 degrees (dB)      below 0       -11.34           -15.81          -7.50           -11.13
+Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -12.32           -15.46          -14.00          -18.43
+Transient gain, -40 dBm tone (dB)        at least 10   13.82            11.24           17.85           14.94
+Scd21, worst of 20 seeds (dB)                          -24.17                           -18.33
 =======================================  ============  ===============  ==============  ==============  =============
 
 The noise figure is referred to a 290 K source. The common-mode return ratio is the worst of
@@ -132,20 +136,24 @@ sign-off run. The gainstep bench takes the step (Sdd21 in the high-gain state le
 low-gain state, from one deck) and the low-gain noise figure. The compression sweep starts at
 -20 dBm. These rows are the project's own, because the specification leaves the mode for later.
 
-Locked corners, extracted core with the branches in schematic:
+Locked corners, extracted core and port branch:
 
 =======================================  ============  =======  =========  ========  =========
 Figure                                   Limit         typical  slow_cold  slow_hot  fast_cold
 =======================================  ============  =======  =========  ========  =========
-Gain step (dB)                           10 to 16      12.99    12.84      11.23     13.73
-Sdd21 (dB)                                             1.59     1.30       -0.02     3.57
-abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -57.61   -56.76     -53.07    -61.44
-Noise figure at 24.125 GHz (dB)          step + 6      12.72    12.17      13.66     11.23
-Noise figure less the step (dB)          at most 6     -0.27    -0.68      2.42      -2.50
-Input P1dB (dBm)                         at least -8   -2.82    -2.38      -2.87     -3.12
-Least K, 1 to 60 GHz                     above 1       193.4    204.5      159.2     195.3
-CM return ratio at 180 degrees (dB)      below 0       -11.91   -12.07     -16.60    -7.84
-Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -10.76   -9.49      -9.58     -11.89
+Gain step (dB)                           10 to 16      11.84    11.75      10.27     12.42
+Sdd21 (dB)                                             2.69     2.38       1.02      4.67
+abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -56.51   -55.69     -52.03    -60.33
+abs(Sdd12), worst of 20 seeds (dB)       at most -30   -51.83   -51.20     -48.67    -54.13
+Noise figure at 24.125 GHz (dB)          step + 6      11.87    11.32      12.81     10.41
+Noise figure less the step (dB)          at most 6     0.03     -0.43      2.54      -2.01
+Input P1dB (dBm)                         at least -8   -3.73    -3.29      -3.78     -4.00
+Least K, 1 to 60 GHz                     above 1       167.3    172.9      133.9     173.0
+CM return ratio at 180 degrees (dB)      below 0       -11.41   -11.56     -16.02    -7.41
+Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -10.44   -9.33      -9.45     -11.38
+Sdd11, worst of 20 seeds (dB)            at most -8    -10.39   -9.29      -9.41     -11.30
+Scd11, worst of 20 seeds (dB)                          -33.67   -33.32     -34.36    -32.63
+Scd21, worst of 20 seeds (dB)                          -35.40   -35.19     -38.46    -32.03
 =======================================  ============  =======  =========  ========  =========
 
 Lot-skew corners:
@@ -153,22 +161,34 @@ Lot-skew corners:
 =======================================  ============  ===============  ==============  ==============  =============
 Figure                                   Limit         skew_under_cold  skew_under_hot  skew_over_cold  skew_over_hot
 =======================================  ============  ===============  ==============  ==============  =============
-Gain step (dB)                           10 to 16      12.80            11.41           14.56           13.06
-Sdd21 (dB)                                             1.18             -0.07           3.58            2.10
-abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -46.49           -45.17          -49.92          -49.98
-Noise figure at 24.125 GHz (dB)          step + 6      11.74            13.32           11.90           13.45
-Noise figure less the step (dB)          at most 6     -1.07            1.90            -2.66           0.39
-Input P1dB (dBm)                         at least -8   -2.42            -2.87           -2.96           -2.85
-Least K, 1 to 60 GHz                     above 1       43.8             49.0            57.1            76.8
-CM return ratio at 180 degrees (dB)      below 0       -11.88           -16.44          -8.00           -11.64
-Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -12.42           -12.61          -9.31           -9.42
+Gain step (dB)                           10 to 16      11.63            10.36           13.24           11.90
+Sdd21 (dB)                                             2.27             0.99            4.69            3.18
+abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -45.41           -44.11          -48.82          -48.90
+abs(Sdd12), worst of 20 seeds (dB)       at most -30   -43.45                           -46.27
+Noise figure at 24.125 GHz (dB)          step + 6      10.91            12.48           11.04           12.59
+Noise figure less the step (dB)          at most 6     -0.73            2.12            -2.20           0.69
+Input P1dB (dBm)                         at least -8   -3.34            -3.79           -3.83           -3.70
+Least K, 1 to 60 GHz                     above 1       39.0             42.9            49.9            65.8
+CM return ratio at 180 degrees (dB)      below 0       -11.37           -15.84          -7.53           -11.16
+Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -11.92           -12.09          -9.09           -9.23
+Sdd11, worst of 20 seeds (dB)            at most -8    -11.84                           -9.05
+Scd11, worst of 20 seeds (dB)                          -33.45                           -32.52
+Scd21, worst of 20 seeds (dB)                          -35.69                           -31.47
 =======================================  ============  ===============  ==============  ==============  =============
 
 The noise figure in the low-gain state can lie below the step plus the high-gain noise figure,
 and even below the step at the cold corners, because the port branch is a matched shunt load
-across the port rather than an attenuator ahead of the pair. The input P1dB lies 12 to 15 dB
-above the high-gain figure at every corner, so a near echo of up to -3.1 dBm keeps the gain
+across the port rather than an attenuator ahead of the pair. The input P1dB lies 10 to 14 dB
+above the high-gain figure at every corner, so a near echo of up to -4.0 dBm keeps the gain
 within 1 dB.
+
+Match and isolation in the low-gain state are sampled with 20 fixed seeds at the four locked
+corners and the two cold skews, where the switches, the branch resistors and the MIMs mismatch
+with the pair. The switches' mismatch turns a little of each differential shunt into a
+common-mode one. Scd11 and Scd21 give that conversion at the input and through the amplifier.
+At -31.5 dB at worst it lies 13 dB below what the pair's own mismatch gives in the high-gain
+state, and it only feeds the common-mode loop a signal without changing the loop's gain, which
+cmloop takes with both ends of each branch on one node.
 
 Mode change
 -----------
@@ -202,22 +222,24 @@ percent at every corner). Same sign-off run:
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 Corner              High (dB)  Low (dB)  Step (dB)  Settle (ns)  Margin (ns)  Ring (dB)  Ring (uV)  Ipair (%)
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
-typical             14.47      1.45      13.02      13.1         66.8         -18.1      0.071      0.0005
-slow_cold           13.98      1.13      12.84      15.8         64.1         -19.7      0.058      0.0004
-slow_hot            11.00      -0.18     11.19      15.1         64.8         -18.6      0.052      0.0003
-fast_cold           17.28      3.44      13.83      10.9         69.1         -17.4      0.095      0.0009
-skew_under_cold     13.90      1.06      12.84      13.2         66.7         -18.0      0.075      0.0005
-skew_under_hot      11.23      -0.19     11.42      12.8         67.1         -15.9      0.069      0.0004
-skew_over_cold      18.08      3.43      14.65      13.7         66.2         -19.9      0.074      0.0009
-skew_over_hot       15.04      1.94      13.10      13.3         66.6         -19.8      0.068      0.0003
+typical             14.43      2.55      11.88      13.2         66.7         -18.6      0.048      0.0003
+slow_cold           13.98      2.22      11.76      16.0         64.0         -17.9      0.046      0.0004
+slow_hot            11.11      0.86      10.24      15.2         64.7         -18.8      0.042      0.0001
+fast_cold           17.09      4.55      12.54      11.0         69.0         -22.2      0.056      0.0006
+skew_under_cold     13.84      2.15      11.69      13.3         66.6         -17.9      0.049      0.0002
+skew_under_hot      11.26      0.88      10.38      12.8         67.1         -19.1      0.044      0.0001
+skew_over_cold      17.90      4.54      13.36      13.8         66.1         -20.0      0.054      0.0012
+skew_over_hot       14.98      3.03      11.95      13.3         66.6         -19.5      0.049      0.0002
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 
 The gate rppd (159 kohm at the base branch, 128 kohm at the port branch) slows the gate edge to
-about 10 ns at typical (8 to 16 ns over the corners), so the common-mode ring stays near 1 uV at
-its peak and the output settles within 11 to 16 ns. The 80 ns count leaves at least 64 ns of
-margin at every corner. After the edge of the change to low gain the pair current peaks
-3.86 percent high at fast_cold for a few nanoseconds, and the common-mode return ratio at that
-current is -7.46 dB (``make cmloop-peak``, after the run above). The logic testbench (29,054 checks from a fixed seed, with the directed
+about 10 ns at typical, so the common-mode ring stays below 1 uV at its peak and the output
+settles within 11 to 16 ns. The 80 ns count leaves at least 64 ns of margin at every corner, and
+the ring at ready's rise is 17.9 dB or more below its peak, against the modechange_cm_ring row's
+-12 dB. After the edge of the change to low gain the pair current peaks 3.24 percent high at
+fast_cold for a few nanoseconds, and the common-mode return ratio at that current is -7.30 dB
+(``make cmloop-peak`` at 1.035 times the reference, after the run above), 0.07 dB above its
+figure at the nominal current. The logic testbench (29,054 checks from a fixed seed, with the directed
 race cases) and the reset test on the RTL and on the gate-level netlist gave 0 failures and 0
 unknown outputs in the same run.
 
@@ -242,8 +264,10 @@ skew_over_cold    200         -32.24  103              -35.35    1.46   0
 The 200-seed runs are records outside CI (``make mismatch`` for typical and slow_cold, and
 ``signoff sim signoff/remneut.toml sparam --corner skew_under_cold,skew_over_cold --samples 200``
 with benches/mismatch.tcl for the skews), on the extracted core with the step branches off,
-after the commit that adds the low-gain mode. At the cold skews the worst of 200 seeds keeps
-1.3 dB from the limit.
+after the commit that adds the low-gain mode and before the branches were drawn. They have not
+been rerun on the drawn branches. At the cold skews the worst of 200 seeds kept 1.3 dB from the
+limit then. The 20 seeds of the sign-off run on the drawn branches give -31.93 dB at
+skew_under_cold and -32.89 dB at skew_over_cold (tables above).
 
 Model
 -----
@@ -313,27 +337,28 @@ same -40 dBm tone (the specification allows 0.5 dB).
 Corner             Model gain  Transistors  Gain error  IIP3        k3          k5          Fit rms
                    (dB)        (dB)         (dB)        (dBm)       (1/V^2)     (1/V^4)     (dB)
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ===========
-typical            14.59       14.44        0.15        -6.07       -26.9       327 (b)     0.010
-slow_cold          14.15       13.93        0.23        -5.66       -24.4       181         0.009
-slow_hot           11.23       10.97        0.25        -4.38       -18.2       134         0.008
-fast_cold          17.30       17.26        0.04        -7.17       -34.6       540 (b)     0.037
-skew_under_cold    13.99       13.88        0.11        -5.54       -23.7       99          0.009
-skew_under_hot     11.35       11.22        0.14        -4.39       -18.2       50          0.005
-skew_over_cold     18.14       18.03        0.11        -7.90       -41.0       756 (b)     0.033
-skew_over_hot      15.17       15.00        0.17        -6.09       -27.1       330 (b)     0.023
+typical            14.53       14.41        0.13        -5.96       -26.3       310 (b)     0.010
+slow_cold          14.14       13.94        0.20        -5.59       -24.1       199         0.008
+slow_hot           11.31       11.07        0.24        -4.43       -18.5       154 (b)     0.007
+fast_cold          17.10       17.08        0.02        -6.94       -32.9       487 (b)     0.033
+skew_under_cold    13.91       13.82        0.09        -5.43       -23.1       106         0.008
+skew_under_hot     11.36       11.24        0.12        -4.43       -18.4       81          0.004
+skew_over_cold     17.94       17.85        0.08        -7.41       -36.6       603 (b)     0.048
+skew_over_hot      15.09       14.94        0.15        -5.94       -26.2       308 (b)     0.023
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ===========
 
 (b) marks a fit on the bound k5 = 9 k3^2 / 20. The model's gain is Sdd21, and most of the gain
 error is the transient's own integration error at a 1 ps step (doc/design_notes.rst). A two-tone
 run of the transistors at typical (``signoff sim signoff/remneut.toml twotone --corner
 typical``, the transistor half of ``make iip3``, -35 to -25 dBm a tone) gave an IIP3 of
--5.88 dBm with an IM3 slope of 3.02 after the low-gain mode was added, beside -6.07 dBm from the
-model. The model's own two-tone sweep over every corner (``make iip3``) was last run on the
-circuit before the step branches and the input retune, where it gave fundamental slopes of
-0.987 to 0.989 and IM3 slopes of 2.989 to 2.998; it has not been rerun.
+-5.88 dBm with an IM3 slope of 3.02 after the low-gain mode was added and before the branches
+were drawn, beside -6.07 dBm from the model of that circuit. It has not been rerun on the drawn
+branches. The model's own two-tone sweep over every corner (``make iip3``) was last run on the
+circuit before the step branches, where it gave fundamental slopes of 0.987 to 0.989 and IM3
+slopes of 2.989 to 2.998. It has not been rerun either.
 
 In the low-gain state at typical (``signoff sim signoff/remneut.toml model --corner typical
---at lowgain=1``, on the circuit of the same commit) the model gain was 1.64 dB against 1.45 dB
+--at lowgain=1``, on the circuit before the branches were drawn) the model gain was 1.64 dB against 1.45 dB
 from the transistors, a gain error of 0.19 dB, with k3 of -1.45 per V^2, k5 of 0.94 per V^4 on
 the bound and an IIP3 of +6.6 dBm. No row holds the low-gain model yet.
 
@@ -352,19 +377,19 @@ stay at the noise floor, (floor + 2 IIP3) / 3), from the figures above, in the h
 Corner             Noise floor  P1dB       Range to     IIP3        Spurious-free  Largest echo
                    (dBm)        (dBm)      P1dB (dB)    (dBm)       range (dB)     pair (dBm each)
 =================  ===========  =========  ===========  ==========  =============  ================
-typical            -121.0       -15.4      105.6        -6.1        76.6           -44.4
-slow_cold          -121.2       -15.0      106.2        -5.7        77.0           -44.2
-slow_hot           -119.8       -13.7      106.1        -4.4        77.0           -42.9
-fast_cold          -121.9       -16.7      105.2        -7.2        76.5           -45.4
-skew_under_cold    -121.4       -15.0      106.4        -5.5        77.2           -44.2
-skew_under_hot     -120.1       -13.9      106.3        -4.4        77.1           -43.0
-skew_over_cold     -121.6       -17.3      104.3        -7.9        75.8           -45.8
-skew_over_hot      -120.5       -15.5      104.9        -6.1        76.3           -44.2
+typical            -120.8       -15.3      105.5        -6.0        76.6           -44.2
+slow_cold          -121.0       -14.9      106.1        -5.6        77.0           -44.1
+slow_hot           -119.7       -13.8      105.9        -4.4        76.8           -42.8
+fast_cold          -121.7       -16.4      105.3        -6.9        76.5           -45.2
+skew_under_cold    -121.2       -14.9      106.4        -5.4        77.2           -44.0
+skew_under_hot     -119.9       -13.9      106.1        -4.4        77.0           -42.9
+skew_over_cold     -121.5       -17.0      104.5        -7.4        76.1           -45.4
+skew_over_hot      -120.3       -15.4      104.9        -5.9        76.2           -44.1
 =================  ===========  =========  ===========  ==========  =============  ================
 
 The spurious-free range is 2/3 (IIP3 - floor). Over every corner the amplifier takes a single
-wall echo up to -17.3 dBm and two equal echoes up to -45.8 dBm each with their ghosts below the
-noise. In the low-gain state a single echo may reach -3.1 dBm at every corner. A wider IF bandwidth raises the floor by 10 dB a decade and narrows both ranges by as
+wall echo up to -17.0 dBm and two equal echoes up to -45.4 dBm each with their ghosts below the
+noise. In the low-gain state a single echo may reach -4.0 dBm at every corner. A wider IF bandwidth raises the floor by 10 dB a decade and narrows both ranges by as
 much (the spurious-free range by two thirds of it).
 
 A single echo from the tank wall may reach the input P1dB before the gain drops by 1 dB. Two
@@ -381,16 +406,19 @@ the lot skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit a
 They are written by doc/figures/datasheet.tcl with doc/figures/datasheet.gp (``make plots``)
 from the Touchstone files of ``make touchstone`` and the compression bench at every corner, on
 the extracted core in the high-gain state with the step branches off. They were last made after
-the low-gain mode was added.
+the low-gain mode was added, before the branches were drawn and the input network retuned, and
+have not been remade since.
 
 .. image:: figures/sdd21.png
 .. image:: figures/sdd12.png
 .. image:: figures/sdd11.png
 .. image:: figures/compression.png
 
-The drawn core, 7,560 um2, as layout/plot.py draws it from the GDS:
+The drawn core with the base step branch below it, 13,104 um2, and the port step branch,
+4,025 um2, as layout/plot.py draws them from their GDS:
 
 .. image:: figures/remneut_core.png
+.. image:: figures/remneut_step_port.png
 
 Conditions
 ----------

@@ -596,3 +596,107 @@ Failures met while drawing the branches
   reason. The patch places the row 8 um further right.
 - The port bench printed its on-resistance from an earlier plot as ``ac1.ac1.ron_diff_ohm``,
   which signoff did not read. Each figure is now printed right after its own analysis.
+
+Low-gain state with mismatch
+----------------------------
+
+The low-gain match and isolation are sampled with 20 fixed seeds at the four locked corners and
+the two cold skews (rows lowgain_match_mismatch and lowgain_isolation_mismatch, ``make check``
+on fdc7b11). The worst Sdd11 moved by 0.04 dB at most against the nominal run (-9.05 dB at
+skew_over_cold, seed 6), and the worst abs(Sdd12) was -43.45 dB (skew_under_cold, seed 11).
+
+The sparam bench also prints the conversion from differential to common mode, Scd11 at the
+input and Scd21 through the amplifier. Over the low-gain seeds it is -32.5 dB (Scd11) and
+-31.5 dB (Scd21) at worst, at skew_over_cold. The switches' and branch resistors' mismatch
+makes part of each shunt common-mode, but the pair's own mismatch does more: in the high-gain
+state Scd21 reaches -18.3 dB at skew_over_cold. Conversion only injects a common-mode signal.
+It does not change the common-mode loop's gain, which the cmloop bench takes with both ends of
+each branch on one node, and the low-gain loop stays at -7.41 dB or below.
+
+Crossings on the drawn branches
+-------------------------------
+
+``make crossings`` ran the short benches (sparam, function, cmloop, biasloop, gainstep) on the
+extracted core and port branch at the two crossings of benches/crossings.toml. sparam and cmloop
+ran in both states, because their low-gain rows carry lowgain = 1. The cap against HBT skews are
+corners of remneut.toml, so the sign-off run above covers them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row's limit)
+     - fast_hot_low (ff, 1.14 V, 105 C)
+     - slow_cold_high (ss, 1.26 V, -40 C)
+   * - Sdd21 (at least 10 dB)
+     - 14.32 dB
+     - 14.35 dB
+   * - abs(Sdd12) (at most -30 dB)
+     - -43.88 dB
+     - -44.79 dB
+   * - Sdd11 (at most -8 dB)
+     - -11.20 dB
+     - -16.81 dB
+   * - Least K (above 1)
+     - 12.95
+     - 16.14
+   * - CM return ratio (below 0 dB)
+     - -11.08 dB
+     - -11.38 dB
+   * - Transient gain (at least 10 dB)
+     - 14.27 dB
+     - 14.16 dB
+   * - Power
+     - 18.69 mW
+     - 20.01 mW
+   * - Bias-loop overshoot (at most 75 %)
+     - 2.02 %
+     - 0.14 %
+   * - Gain step (10 to 16 dB)
+     - 10.83 dB
+     - 12.53 dB
+   * - Low-gain Sdd11 (at most -8 dB)
+     - -11.67 dB
+     - -9.21 dB
+   * - Low-gain abs(Sdd12) (at most -30 dB)
+     - -54.78 dB
+     - -57.32 dB
+   * - Low-gain least K (above 1)
+     - 120.6
+     - 216.9
+   * - Low-gain CM return ratio (below 0 dB)
+     - -11.11 dB
+     - -11.41 dB
+   * - Low-gain NF less the step (at most 6 dB)
+     - 0.89 dB
+     - -0.68 dB
+
+Every row holds at both crossings, and no block stopped working, so no case was added as a
+corner.
+
+Common-mode ring row and the ready count
+----------------------------------------
+
+On the drawn branches modechange reads the common-mode ring at ready's rise 17.9 dB (slow_cold
+and skew_under_cold) to 22.2 dB (fast_cold) below its peak, and the output settles within
+0.5 dB 11.0 to 16.0 ns after the gate edge. The row modechange_cm_ring holds the ring to -12 dB,
+6 dB above the worst corner, so a ring twice as large still passes. READY_CYCLES stays at 8
+(80 ns at 100 MHz), five times the slowest settling, which leaves at least 64 ns of margin.
+
+The pair current now peaks 3.24 percent high at fast_cold (2.90 percent at skew_over_cold), so
+``make cmloop-peak`` runs at 1.035 times the reference, where the function bench's pair current
+is 3.34 percent up. The return ratio there is -7.30 dB at fast_cold and -7.43 dB at
+skew_over_cold in the high-gain state, and -7.34 and -7.46 dB in the low-gain state, 0.07 dB
+above the nominal current.
+
+Solver time on the extracted branches
+-------------------------------------
+
+With both branches extracted, a 1 ps-step transient cost about twice as much a time point, and
+the first full ``make check`` took 926 s for the table and 1,636 s for the faults, where the
+replica fault reruns the model bench at eight corners one after another. Each switch is
+extracted as one device a finger and each rppd segment as a device of its own, but these make
+only a quarter of the time (a 40 ns compression run of 52 s took 39 s with them removed). The
+rest was the default sparse solver: the same deck took 25 s under ``.option klu``, with the
+output waveform equal to 5 nV in 83 mV. The transient decks now select KLU. A 2 ps step limit
+would halve the time again, but it moved the P1dB by up to 0.7 dB (slow_hot), so the 1 ps limit
+stays.

@@ -55,8 +55,8 @@ proc modelbench::deck {source header netlist folder {state 0}} {
     return $path
 }
 
-# Runs one deck in folder and returns its log. The listed files must be written afresh.
-proc modelbench::simulate {name deck folder outputs} {
+# Starts one deck in folder. The listed files must be written afresh.
+proc modelbench::start {name deck folder outputs} {
     set ngspice [modeltb::tool ngspice]
     foreach output $outputs {
         file delete [file join $folder $output]
@@ -64,8 +64,16 @@ proc modelbench::simulate {name deck folder outputs} {
     set log [file join $folder model_$name.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}$ngspice -b $deck >$log 2>@1} message]
+    # Opened for writing, because the output goes to the log. close waits for the run.
+    set channel [open |[list {*}$ngspice -b $deck >$log 2>@1] w]
     cd $here
+    list $name $channel $log $folder $outputs
+}
+
+# Waits for a deck from start and returns its log.
+proc modelbench::finish {run} {
+    lassign $run name channel log folder outputs
+    set status [catch {close $channel} message]
     set text [join [rfpost::readLines $log] \n]
     if {$status} {
         rfpost::fail "ngspice $name deck failed ($message), see [file tail $log]"
@@ -79,6 +87,10 @@ proc modelbench::simulate {name deck folder outputs} {
         }
     }
     return $text
+}
+
+proc modelbench::simulate {name deck folder outputs} {
+    modelbench::finish [modelbench::start $name $deck $folder $outputs]
 }
 
 proc modelbench::printed {text name deck} {
@@ -115,13 +127,16 @@ rfpost::run model {
         dict set decks $name [modelbench::deck [file join $modelbench::root benches $name.spice] \
             $header $netlist $folder $state]
     }
+    # The compression sweep is the longest deck, so the others run beside it.
+    set compression [modelbench::start compression [dict get $decks compression] $folder \
+        {compression.dat compression.txt}]
     set log [modelbench::simulate sparam [dict get $decks sparam] $folder {}]
     set sdd21 [modelbench::printed $log sdd21_db sparam]
     set log [modelbench::simulate noise [dict get $decks noise] $folder {}]
     set nf [modelbench::printed $log nf_db noise]
     set log [modelbench::simulate function [dict get $decks function] $folder {function.dat function.txt}]
     modelbench::printed $log power_mw function
-    modelbench::simulate compression [dict get $decks compression] $folder {compression.dat compression.txt}
+    modelbench::finish $compression
     rfpost::note [format "transistor decks took %.0f s" [expr {([clock milliseconds] - $start) / 1e3}]]
 
     # TRANSIENT GAIN, AS THE FUNCTION POST TAKES IT

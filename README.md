@@ -22,33 +22,36 @@ settles.
  rfinp ─┐  ┌──────────────┐   ┌───────────────────────────────┐   ┌────────────────┐ ┌─ rfoutp
         ├──┤ match_in     ├─bp┤ pair: 2 x 8 npn13G2 units      ├cp─┤ match_out      ├─┤
  rfinn ─┘  │ shunt C,     ├─bn┤ Cn1 outp→inn, Cn2 outn→inp     ├cn─┤ centre-tapped  │ └─ rfoutn
-           │ DC block,    │   └───────────────────────────────┘   │ coil, load,    │
-           │ coil         │     ▲ bp, bn                           │ CM damper,     │
-           └──────────────┘   ┌─┴──────────────────┐  ┌────────┐  │ DC blocks      │
-                              │ feed: Rf, Cdec,    ├──┤ mirror ├──┘────────┬───────┘
-                              │ CM damper          │vb│ QR, Rm │── iref    vdd (centre tap)
-                              └────────────────────┘  └────────┘
-                              core (spice/remneut_core.spice): pair + feed + mirror
-
-        step branches, in remneut.spice until they are drawn
-                rfinp, rfinn               bp, bn
-                      │                       │
-               ┌──────┴──────┐         ┌──────┴──────┐
-               │ step_port   │         │ step_base   │
-               └──────▲──────┘         └──────▲──────┘
-                      └──────── lowgain ──────┘
-                                   ▲
-                      ┌────────────┴───────────┐
-                      │ remneut_gain_ctrl (SV) │ ◄── clk, rst_n, lowgain_req, chirp_active
-                      │ own vddd, vssd         │ ──► ready
-                      └────────────────────────┘
+      │    │ DC block,    │ │ └───────────────────────────────┘   │ coil, load,    │
+      │    │ coil         │ │   ▲ bp, bn                           │ CM damper,     │
+      │    └──────────────┘ │ ┌─┴──────────────────┐  ┌────────┐  │ DC blocks      │
+      │                     │ │ feed: Rf, Cdec,    ├──┤ mirror ├──┘────────┬───────┘
+      │                     │ │ CM damper          │vb│ QR, Rm │── iref    vdd (centre tap)
+      │                     │ └────────────────────┘  └────────┘
+      │                     └─ step_base (across bp, bn)
+      │                   core (spice/remneut_core.spice, drawn): pair + feed + mirror + step_base
+      │
+ ┌────┴────────┐
+ │ step_port   │ drawn cell of its own, across rfinp, rfinn
+ └──────▲──────┘
+        └───────────── lowgain (to step_port and to the core's step_base)
+                          ▲
+             ┌────────────┴───────────┐
+             │ remneut_gain_ctrl (SV) │ ◄── clk, rst_n, lowgain_req, chirp_active
+             │ own vddd, vssd         │ ──► ready
+             └────────────────────────┘
 ```
 
-The core is drawn as one cell by layout/remneut_core.py (7,560 um2). The pair sits at the input
-edge with the base ports under it and the collectors leaving at the top, Cn1 and Cn2 beside the
-ends of the lower row, the feed resistors below their own base ports, and Cdec to the right.
+Two cells are drawn. layout/remneut_core.py draws the core as one cell (13,104 um2). The pair
+sits at the input edge with the base ports under it and the collectors leaving at the top, Cn1
+and Cn2 beside the ends of the lower row, the feed resistors below their own base ports and Cdec
+to the right. The base step branch is mirrored about the pair's axis under the base dampers, with
+its switch on the axis and its gate resistor hanging below. layout/remneut_step_port.py draws
+the port step branch (4,025 um2), its two 1.5 pF MIMs side by side above the switch.
 
 ![remneut_core layout](doc/figures/remneut_core.png)
+
+![remneut_step_port layout](doc/figures/remneut_step_port.png)
 
 ## Ports
 
@@ -81,64 +84,75 @@ once ready is high.
 
 ## Results
 
-Worst value of each row over the four locked corners and the four lot-skew corners, from the
-clean-clone CI run of the commit that adds the low-gain mode (`signoff run
-signoff/remneut.toml`, run by `make check`). The core (pair, Cn, feed and mirror) is the
-extracted layout. The matching networks hold the coil models and are never drawn, and the two
-step branches are not drawn yet, so they stay schematic, and signoff labels every row "met on
-the schematic" for that reason. 2 fF of estimated wire load sits on each core port. The model
-rows come from the model bench in the same run, which sets the real-number model from the
-extracted core at each corner. The specification's rows hold in the high-gain state with the
-step branches present and off. The low-gain rows are the project's own, on the same decks with
-the branches switched on.
+Worst value of each row over the four locked corners and the four lot-skew corners, from
+`signoff run signoff/remneut.toml` (run by `make check`) on the commit that draws both step
+branches and retunes the input network (fdc7b11). Every transistor row simulates the extracted
+remneut_core (pair, Cn, feed, mirror and the base step branch) and the extracted
+remneut_step_port, with the matching networks in schematic, because they hold the coil models
+and are never drawn. signoff labels every row of this models configuration "met on the
+schematic" all the same. 2 fF of estimated wire load sits on each core port. The model rows come
+from the model bench in the same run, which sets the real-number model from those transistors at
+each corner. The specification's rows hold in the high-gain state with the step branches present
+and off. The low-gain rows are the project's own, on the same decks with the branches switched
+on.
 
 | Row | High-gain state: limit | Worst | Corner | Low-gain state: limit | Worst | Corner |
 |---|---|---|---|---|---|---|
-| Sdd21 at 24.125 GHz | at least 10 dB | 11.21 dB | slow_hot | | | |
-| Gain step, high-gain minus low-gain Sdd21 | | | | 10 to 16 dB | 11.23 and 14.56 dB | slow_hot, skew_over_cold |
-| \|Sdd12\|, 24.0 to 24.25 GHz | at most -30 dB | -33.68 dB | skew_under_cold | at most -30 dB | -45.17 dB | skew_under_hot |
-| \|Sdd12\|, 20 mismatch seeds, typical and slow_cold | at most -30 dB | -40.64 dB | slow_cold, seed 9 | | | |
-| \|Sdd12\|, 20 mismatch seeds, cold lot skews | at most -30 dB | -32.28 dB | skew_over_cold, seed 17 | | | |
-| Noise figure at 24.125 GHz | at most 5.5 dB | 4.19 dB | slow_hot | at most the step plus 6 dB | the step plus 2.42 dB | slow_hot |
-| Input P1dB at 24.125 GHz | at least -23 dBm | -17.33 dBm | skew_over_cold | at least -8 dBm | -3.13 dBm | fast_cold |
-| Least K, 1 to 60 GHz | above 1 | 3.42 | skew_over_cold | above 1 | 43.8 | skew_under_cold |
-| Common-mode return ratio at a 180 degree crossing | below 0 dB | -7.55 dB | fast_cold | below 0 dB | -7.84 dB | fast_cold |
-| Sdd11, 24.0 to 24.25 GHz | at most -8 dB | -10.16 dB | fast_cold | at most -8 dB | -9.31 dB | skew_over_cold |
+| Sdd21 at 24.125 GHz | at least 10 dB | 11.29 dB | slow_hot | | | |
+| Gain step, high-gain minus low-gain Sdd21 | | | | 10 to 16 dB | 10.27 and 13.24 dB | slow_hot, skew_over_cold |
+| \|Sdd12\|, 24.0 to 24.25 GHz | at most -30 dB | -33.74 dB | skew_under_hot | at most -30 dB | -44.11 dB | skew_under_hot |
+| \|Sdd12\|, 20 mismatch seeds, typical and slow_cold | at most -30 dB | -39.70 dB | slow_cold, seed 11 | | | |
+| \|Sdd12\|, 20 mismatch seeds, cold lot skews | at most -30 dB | -31.93 dB | skew_under_cold, seed 11 | | | |
+| \|Sdd12\|, 20 mismatch seeds, locked corners and cold skews | | | | at most -30 dB | -43.45 dB | skew_under_cold, seed 11 |
+| Noise figure at 24.125 GHz | at most 5.5 dB | 4.35 dB | slow_hot | at most the step plus 6 dB | the step plus 2.54 dB | slow_hot |
+| Input P1dB at 24.125 GHz | at least -23 dBm | -17.03 dBm | skew_over_cold | at least -8 dBm | -4.00 dBm | fast_cold |
+| Least K, 1 to 60 GHz | above 1 | 3.54 | skew_over_cold | above 1 | 39.0 | skew_under_cold |
+| Common-mode return ratio at a 180 degree crossing | below 0 dB | -7.37 dB | fast_cold | below 0 dB | -7.41 dB | fast_cold |
+| Sdd11, 24.0 to 24.25 GHz | at most -8 dB | -9.55 dB | fast_cold | at most -8 dB | -9.09 dB | skew_over_cold |
+| Sdd11, 20 mismatch seeds, locked corners and cold skews | | | | at most -8 dB | -9.05 dB | skew_over_cold, seed 6 |
 | Power with the reference branch | at most 24 mW | 19.23 mW | typical | | | |
-| Transient gain, typical | at least 10 dB | 14.44 dB | typical | | | |
-| Transient gain, every corner | at least 10 dB | 10.97 dB | slow_hot | | | |
-| Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.37 % | fast_cold | | | |
-| Model gain error against the transistors | at most 0.5 dB | 0.25 dB | slow_hot | | | |
-| Model gain | at least 10 dB | 11.23 dB | slow_hot | | | |
-| Noise figure, stretch | at most 4.5 dB | 4.19 dB | slow_hot | | | |
-| Model IIP3, stretch | at least -10 dBm | -6.07 dBm | typical | | | |
+| Transient gain, typical | at least 10 dB | 14.41 dB | typical | | | |
+| Transient gain, every corner | at least 10 dB | 11.07 dB | slow_hot | | | |
+| Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.23 % | fast_cold | | | |
+| Model gain error against the transistors | at most 0.5 dB | 0.24 dB | slow_hot | | | |
+| Model gain | at least 10 dB | 11.31 dB | slow_hot | | | |
+| Noise figure, stretch | at most 4.5 dB | 4.35 dB | slow_hot | | | |
+| Model IIP3, stretch | at least -10 dBm | -5.96 dBm | typical | | | |
 
 The mode change runs the whole circuit with the synthesised gain control logic acting (the
 modechange bench, same run), and the logic's own benches run in Icarus:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain step of the mode change, typical | 10 to 16 dB | 13.02 dB | typical |
-| Gain step of the mode change, every corner | 10 to 16 dB | 11.19 and 14.65 dB | slow_hot, skew_over_cold |
-| ready's rise after the output settles within 0.5 dB, typical | at least 0 ns | 66.82 ns | typical |
-| ready's rise after the output settles within 0.5 dB, every corner | at least 0 ns | 64.10 ns | slow_cold |
-| Failed checks of the logic testbench and reset test | 0 | 0 of 29,054 | |
+| Gain step of the mode change, typical | 10 to 16 dB | 11.88 dB | typical |
+| Gain step of the mode change, every corner | 10 to 16 dB | 10.24 and 13.36 dB | slow_hot, skew_over_cold |
+| ready's rise after the output settles within 0.5 dB, typical | at least 0 ns | 66.71 ns | typical |
+| ready's rise after the output settles within 0.5 dB, every corner | at least 0 ns | 63.95 ns | slow_cold |
+| Common-mode ring at ready's rise against its peak | at most -12 dB | -17.90 dB | skew_under_cold |
+| Failed checks of the logic testbench and reset test | 0 | 0 | |
 | Logic outputs unknown after reset, RTL and gates | 0 | 0 | |
 
-Every row is met, in both states and at every corner. The rows on the logic's routing and slack
-stand open in signoff/pending, because the logic has not been through the kit's OpenROAD flow
-yet, so `signoff run signoff/remneut.toml` ends in SIGNOFF OPEN. The datasheet,
-doc/datasheet.rst, gives every figure at every corner in both states (the model and the
-dynamic range in the high-gain state), the operating point with
-what the bench reference delivers, the 200-seed isolation spread, the model's parameters and
-the dynamic-range budget, with the plots.
+Every row is met, in both states and at every corner. The common-mode ring row was added after
+that run, on a figure that the run printed (-17.90 dB at worst). The rows on the logic's routing
+and slack stand open in signoff/pending, because the logic has not been through the kit's
+OpenROAD flow yet, so `signoff run signoff/remneut.toml` ends in SIGNOFF OPEN. The datasheet,
+doc/datasheet.rst, gives every figure at every corner in both states (the model and the dynamic
+range in the high-gain state), the operating point with what the bench reference delivers, the
+mismatch conversion, the model's parameters and the dynamic-range budget, with the plots.
 
 `signoff run signoff/remneut_core.toml` judges the core alone: zero DRC errors, an LVS match,
 its extraction, and its differential reverse transfer between 50 ohm ports at the bases and
-collectors (core_isolation, at most -30 dB; from -45.02 dB at fast_cold to -38.91 dB at
-slow_hot on the extracted core). The extraction holds 119.3 fF of wiring capacitance in all. It
-puts 16.2 fF on each base and 23.9 fF on each collector, 0.40 fF from each collector to its own
-base and 0.90 to 0.93 fF to the opposite base, beside Cn of 13.4 fF.
+collectors (core_isolation, at most -30 dB; from -45.78 dB at fast_cold to -39.65 dB at
+slow_hot on the extracted core). The extraction holds 206.8 fF of wiring capacitance, against
+119.3 fF before the base branch was drawn. The collector-to-base couplings did not move (0.40 fF
+from each collector to its own base and 0.90 to 0.93 fF to the opposite base, beside Cn of
+13.4 fF), so Cn was not re-centred.
+
+`signoff run signoff/remneut_step_port.toml` judges the port branch alone: zero DRC errors, an
+LVS match, 98.7 fF of extracted wiring, and its own bench between differential ports at
+24.125 GHz. The on-resistance (port_ron, 72 to 173 ohm) reads 93.0 ohm at fast_cold to
+112.7 ohm at slow_hot, and the off capacitance (port_coff, at most 30 fF) 20.8 to 21.2 fF. Both
+configurations end in SIGNOFF PASS.
 
 ## Real-number model
 
@@ -164,8 +178,11 @@ gate sees the whole supply as overdrive, and a gate rppd of 159 kohm (base branc
 (port branch) slows the gate edge to about 10 ns at typical, so the channel charge moves the
 bases' common mode by 2.4 mV at most (fast_cold, a scratch run of the branch at each edge). The base branch (236 fF, 10 ohm and a 10 um switch a side) detunes the input
 resonance, and the port branch (1.5 pF, 36 ohm and a 20 um switch) loads the port with about
-53 ohm a side, so the step is matched. Off, the branches leave about 12 fF a side on the bases
-and 17 fF on the port, which the input network is tuned for (Lin 560 pH, 180 fF shunts).
+53 ohm a side, so the step is matched. Both are drawn, the base branch inside remneut_core and
+the port branch as a cell of its own. Off, and with their extracted wiring, they cost 1.26 dB of
+gain at slow_hot before the input network was retuned on their extraction (Lin 490 pH, 24 um DC
+blocks, 180 fF shunts) and the load rppd lengthened to 0.63 um. doc/design_notes.rst gives the
+attempts and the figures.
 
 The gainstep bench takes the step and the low-gain noise figure in one deck. The sparam, noise,
 compression and cmloop decks run again with `at = {lowgain = 1}`. The low-gain compression
@@ -255,6 +272,7 @@ gnuplot stays in build/plots.
 | replica_size_model | remneut.toml | the same patch | the model's own gain (model_gain) |
 | cn_layout_size | remneut_core.toml | Cn1 drawn at another size in the layout script alone | LVS |
 | gain_during_chirp | remneut.toml | the gain state follows the request without waiting for chirp_active to fall, in the RTL | the logic testbench (logic_bench) |
+| step_hold | remneut.toml | the base branch's hold resistors tied to vdd in place of vss, in the branch's sheet, the core and top levels and the layout script | the gain step (lowgain_step) |
 
 Each circuit fault rebuilds the netlists and the GDS, so the extracted netlist that the rows
 simulate carries it. `signoff run` plants each in a copy and requires it to be caught.
@@ -266,18 +284,16 @@ signoff/pending holds:
 - kit_drc_spacing, which starts with 'tool:'. The kit's KLayout DRC deck misses the wide-line
   spacing rules where both lines are wide, and its LU.b flags an N+ shape only when all of it
   lies beyond 20 um. layout/rules.py measures both rules as the specification words them, and
-  `make check` runs it on the core.
+  `make check` runs it on both drawn cells.
 - The five locked rows on the logic's routing and slack (logic_routed, logic_setup_slow,
   logic_hold_slow, logic_setup_fast, logic_hold_fast). The logic has not been through the kit's
   stock OpenROAD flow, and no flow bench exists yet.
-- Parts not built yet: the step branches drawn (the base branch into remneut_core with lowgain
-  as a port of the core, the port branch as a drawn cell with its own configuration), the
-  low-gain rows with mismatch, the crossings in both states, the step's circuit fault, the OpenROAD flow with its netlist in modechange, the
-  model bench split by state with its agreement in each, LEF abstracts and the datasheet in both
+- Parts not built yet: the OpenROAD flow with its netlist in modechange, the model bench split
+  by state with its agreement in each, LEF abstracts of the drawn cells and the datasheet in both
   states.
 
-The base branch sits in spice/remneut.spice on the core's base nets, outside the drawn core,
-because LVS compares the drawn core with its schematic and the branch is not drawn yet.
+The gain step at slow_hot is 10.27 dB against the row's 10 dB, and the mode change reads
+10.24 dB there. doc/design_notes.rst says why the drawn branches took that margin.
 
 Not simulated: the wiring's resistance and inductance (the extraction is capacitance only, and
 no EM run was made), oscillation beyond K, the common-mode return ratio and the transient
@@ -307,10 +323,10 @@ network.
 |---|---|
 | cells/ | xschem leaf cells, the coil symbols, the symbol of remneut, the script that types out the pair, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
-| layout/ | remneut_core.py (the core's layout), plot.py (its picture), rules.py (LU.b and wide-metal spacing) |
+| layout/ | remneut_core.py (the core's layout), remneut_step_port.py (the port branch's layout), plot.py (their pictures), rules.py (LU.b and wide-metal spacing) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts and their library (post_*.tcl, one file a family of measurements) |
 | model/ | remneut.sv (the real-number model in two states), its testbench, the fit, the model bench, the IIP3 sweep |
 | rtl/ | remneut_gain_ctrl.sv, its self-checking and reset testbenches, the logic bench, the synthesis script |
-| signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, pending |
+| signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, remneut_step_port.toml, pending |
 | tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, figures/ with the script that writes the plots |
