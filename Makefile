@@ -35,7 +35,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 gds: $(GDS)
 
-$(GDS): build/gds/%.gds: layout/%.py
+$(GDS): build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd output=$@
 

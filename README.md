@@ -323,7 +323,7 @@ network.
 |---|---|
 | cells/ | xschem leaf cells, the coil symbols, the symbol of remneut, the script that types out the pair, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
-| layout/ | remneut_core.py (the core's layout), remneut_step_port.py (the port branch's layout), plot.py (their pictures), rules.py (LU.b and wide-metal spacing) |
+| layout/ | remneut_core.py (the core's layout), remneut_step_port.py (the port branch's layout), drawing.py (the drawing helpers both share), plot.py (their pictures), rules.py (LU.b and wide-metal spacing) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts and their library (post_*.tcl, one file a family of measurements) |
 | model/ | remneut.sv (the real-number model in two states), its testbench, the fit, the model bench, the IIP3 sweep |
 | rtl/ | remneut_gain_ctrl.sv, its self-checking and reset testbenches, the logic bench, the synthesis script |
