@@ -334,33 +334,43 @@ Compression steps of 5 ns
 The compression transient ran three times a corner in CI (the compression bench, the model bench
 and the model fault), so we cut its 1 dB steps from 10 ns to 5 ns. The deck now takes the step
 length, the count and the first power as parameters, so ``make compression-record`` runs the
-same deck with 40 ns steps beside it. On the extracted core (``signoff sim`` at typical and at
-skew_over_cold, the corner with the lowest P1dB) the 5 ns steps read every gain up to the first
-step past the P1dB within 0.03 dB of the 40 ns steps:
+same deck with 40 ns steps beside it, in the high-gain state at typical and skew_over_cold (the
+corner with the lowest P1dB) and in the low-gain state at skew_over_cold and fast_cold (the
+lowest low-gain P1dB). The record below is from the extracted core and port branch after the
+input retune (``make compression-record``, after ``make check`` on fdc7b11):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner and state
      - P1dB, 5 ns steps
      - P1dB, 40 ns steps
      - Largest step difference up to the P1dB
-   * - typical
-     - -15.97 dBm
-     - -16.05 dBm
-     - +0.022 dB at -16 dBm
-   * - skew_over_cold
-     - -18.17 dBm
-     - -18.28 dBm
-     - +0.030 dB at -18 dBm
+   * - typical, high gain
+     - -15.29 dBm
+     - -15.49 dBm
+     - +0.057 dB at -15 dBm
+   * - skew_over_cold, high gain
+     - -17.03 dBm
+     - -17.29 dBm
+     - +0.065 dB at -17 dBm
+   * - skew_over_cold, low gain
+     - -3.83 dBm
+     - -4.10 dBm
+     - +0.061 dB at -4 dBm
+   * - fast_cold, low gain
+     - -4.00 dBm
+     - -4.19 dBm
+     - +0.042 dB at -4 dBm
 
 The short steps read high because the bias network and the self-heating have not fully settled
-when a step is read. The difference grows with drive, to +0.067 dB (typical) and +0.083 dB
-(skew_over_cold) at -10 dBm, past the region that the row and the model's fit use. The P1dB
-reads 0.08 to 0.10 dB optimistic against the 40 ns record, which the -23 dBm row can carry
-(-18.17 dBm at the worst corner). A 5 ns run took 56 s at typical on an idle core. The 10 ns
-steps took 165 to 192 s a corner in the last CI run, with eight runs sharing the cores. These
-records were made before the step branches were added.
+when a step is read. Each step's gain is within 0.01 dB at the lowest powers, and the difference
+grows with drive. Near the P1dB it reaches 0.04 to 0.07 dB, and because the gain curve is flat
+there, the P1dB reads 0.20 to 0.28 dB optimistic in both states. Before the branches the same
+record gave 0.08 to 0.10 dB, and with schematic branches 0.13 to 0.20 dB. Both rows carry the
+offset with margin: the 40 ns steps give -17.29 dBm against -23 dBm in the high-gain state and
+-4.19 dBm against -8 dBm in the low-gain state. With the KLU solver and up to six runs sharing
+the cores, a 5 ns run took about 95 s and a 40 ns run about 12 minutes.
 
 Low-gain step: choice of branches
 ---------------------------------
