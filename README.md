@@ -204,11 +204,11 @@ the pair current after the gate edge.
 
     make          # netlists, then the main benches side by side at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
-    make gds      # build/gds/remneut_core.gds from layout/remneut_core.py
+    make gds      # build/gds/remneut_core.gds and remneut_step_port.gds from their layout scripts
     make synth    # build/rtl/remneut_gain_ctrl.v, the gate-level netlist of the logic (Yosys, read_slang)
     make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, that netlist compiled for d_cosim in modechange
-    make rules    # our own LU.b and wide-metal spacing checks on build/gds/remneut_core.gds
-    make figures  # doc/figures/remneut_core.png from the GDS, then make plots
+    make rules    # our own LU.b and wide-metal spacing checks on both GDS files
+    make figures  # the layout pictures of both drawn cells, then make plots
 
 `make` runs every bench in BENCHES through one `signoff sim` call, as many at a time as there
 are benches. `make TYPICAL_JOBS=2` holds it to two simulations at once.
@@ -223,9 +223,10 @@ order of spice/remneut.spice.
 it in build/records, outside CI. The bias_loop row in remneut.toml judges the step bench that it
 is set against.
 
-`make crossings` runs sparam, function, cmloop and biasloop on the extracted core at the two
-supply and temperature crossings that the configuration has no corner for (fast and hot at
-1.14 V, slow and cold at 1.26 V), outside CI.
+`make crossings` runs sparam, function, cmloop, biasloop and gainstep on the extracted layouts at
+the two supply and temperature crossings that the configuration has no corner for (fast and hot
+at 1.14 V, slow and cold at 1.26 V), outside CI. sparam and cmloop take both gain states there.
+doc/design_notes.rst holds the last record.
 
 `make iip3` runs the model bench at every corner, two at a time, and sweeps the model's
 two-tone response from -50 to -5 dBm a tone with model/iip3.tcl. The IM3 and fundamental slopes
@@ -235,11 +236,12 @@ beside it. The record is build/records/iip3.txt, outside CI, because the corners
 13 minutes on two cores.
 
 `make compression-record` runs the compression bench with its 5 ns power steps and again with
-40 ns steps at typical and skew_over_cold, and benches/compression_record.tcl prints the
+40 ns steps, in the high-gain state at typical and skew_over_cold and in the low-gain state at
+skew_over_cold and fast_cold, and benches/compression_record.tcl prints the
 difference step by step up to the P1dB into build/records/compression_steps.txt, outside CI.
 
 `make cmloop-peak` runs cmloop at fast_cold and skew_over_cold in both states with the
-reference raised by PEAK_SCALE (1.045), which brings the pair current to the peak that the
+reference raised by PEAK_SCALE (1.035), which brings the pair current to the peak that the
 modechange bench reads after the gate edge (ipair_peak_pct), and records it in
 build/records/cmloop_peak.txt, outside CI.
 
