@@ -709,4 +709,9 @@ only a quarter of the time (a 40 ns compression run of 52 s took 39 s with them 
 rest was the default sparse solver: the same deck took 25 s under ``.option klu``, with the
 output waveform equal to 5 nV in 83 mV. The transient decks now select KLU. A 2 ps step limit
 would halve the time again, but it moved the P1dB by up to 0.7 dB (slow_hot), so the 1 ps limit
-stays.
+stays. The compression deck waited 30 ns at the operating point before its first step. 5 ns read
+every step's gain the same to 0.001 dB at skew_over_cold and slow_hot in both states, so the
+sweep now starts at 5 ns, which takes 18 percent off each compression run and off the model
+bench. The model bench also runs its compression deck beside the other three. The replica
+fault still reruns the model bench at eight corners one after another, and that alone is most
+of the faults' time.
