@@ -81,7 +81,8 @@ Each figure is the worst over the band where the row takes a band. Gain, isolati
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
 bench. The figures come from ``signoff run signoff/remneut.toml``, run by ``make check`` on the
-commit that draws both step branches and retunes the input network (fdc7b11). They are taken in
+commit that draws both step branches and retunes the input network (fdc7b11). The clean-clone
+CI run of 9bd33af gave every figure within 0.1 percent. They are taken in
 the high-gain state, with the step branches present and switched off. Scd21 is the conversion
 from a differential input to a common-mode output, worst of the 20 mismatch seeds.
 

@@ -714,4 +714,6 @@ every step's gain the same to 0.001 dB at skew_over_cold and slow_hot in both st
 sweep now starts at 5 ns, which takes 18 percent off each compression run and off the model
 bench. The model bench also runs its compression deck beside the other three. The replica
 fault still reruns the model bench at eight corners one after another, and that alone is most
-of the faults' time.
+of the faults' time. The clean-clone CI run of 9bd33af took 22 minutes on 8 cores (the table
+533 s, the faults 708 s), against 42 minutes for the first run on the drawn branches and a
+target of 20.
