@@ -185,12 +185,14 @@ iip3: netlist gds
 # typical and at skew_over_cold (its lowest P1dB), low gain at skew_over_cold and fast_cold.
 RECORD_HIGH := typical skew_over_cold
 RECORD_LOW := skew_over_cold fast_cold
+RECORD_HIGH_LIST = $(subst $(space),$(comma),$(RECORD_HIGH))
+RECORD_LOW_LIST = $(subst $(space),$(comma),$(RECORD_LOW))
 compression-record: netlist gds
 	@mkdir -p build/records
-	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_HIGH)) -j $(JOBS) --out build/signoff/steps_short
-	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_HIGH)) --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long
-	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_LOW)) --at lowgain=1 -j $(JOBS) --out build/signoff/steps_short_low
-	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(RECORD_LOW)) --at lowgain=1 --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long_low
+	signoff sim $(CONFIG) compression --corner $(RECORD_HIGH_LIST) -j $(JOBS) --out build/signoff/steps_short
+	signoff sim $(CONFIG) compression --corner $(RECORD_HIGH_LIST) --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long
+	signoff sim $(CONFIG) compression --corner $(RECORD_LOW_LIST) --at lowgain=1 -j $(JOBS) --out build/signoff/steps_short_low
+	signoff sim $(CONFIG) compression --corner $(RECORD_LOW_LIST) --at lowgain=1 --at step=40e-9 -j $(JOBS) --out build/signoff/steps_long_low
 	tclsh benches/compression_record.tcl \
 	  $(foreach corner,$(RECORD_HIGH),"$(corner), high gain" build/signoff/steps_short/spec/compression/$(corner) build/signoff/steps_long/spec/compression/$(corner)_step_4e-08) \
 	  $(foreach corner,$(RECORD_LOW),"$(corner), low gain" build/signoff/steps_short_low/spec/compression/$(corner)_lowgain_1.0 build/signoff/steps_long_low/spec/compression/$(corner)_lowgain_1.0_step_4e-08) \

@@ -600,8 +600,6 @@ Failures met while drawing the branches
   LVS and broke MIM.e and TM1.b. The stub now overlaps both plates by 2 um.
 - The 4 um damper's top plate is smaller than its MIM, so a stub drawn to the MIM's edge left a
   notch. The stub uses the top plate's own edges.
-- ``pya.DTrans(pya.DTrans.R90, ...)`` is refused, and the rotated switch needs the integer code,
-  ``DTrans(1, False, x, y)``.
 - The replica fault's row of eight units landed on Ra and Ca, so LVS failed for the wrong
   reason. The patch places the row 8 um further right.
 - The port bench printed its on-resistance from an earlier plot as ``ac1.ac1.ron_diff_ohm``,

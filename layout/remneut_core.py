@@ -326,7 +326,7 @@ for sign in (-1, 1):
 # Each strip takes its via beyond the diffusion, where it has no neighbour of the other net, so
 # drain and source couple less than through vias between the fingers.
 switch = pcell("nmos", SWITCH)
-top.insert(pya.DCellInstArray(switch.cell_index(), pya.DTrans(1, False, 1.0, switch_y)))
+place(switch, 1.0, switch_y, pya.DTrans.R90)
 for k in range(6):
     y = switch_y + 0.15 + 0.51 * k
     sign = 1 if k % 2 else -1
