@@ -574,7 +574,8 @@ Fewer switch fingers were not tried, because the strip-to-strip run equals W wha
 count and the drawn junctions already equal the schematic's. What remains is the plate
 capacitance of the MIMs that the step needs (236 fF and 1.5 pF a side), so the drawing cannot
 give the gain back. The input network can. A sweep on the extracted core and branches at all
-eight corners in both states (Lin 470 to 560 pH, Cshp 8.5 to 12.5 um, DC block 17 to 24 um)
+eight corners in both states (``signoff sim`` sparam on scratch copies with the network's sizes
+as parameters, not kept) (Lin 470 to 560 pH, Cshp 8.5 to 12.5 um, DC block 17 to 24 um)
 gave the most slow_hot gain with every Sdd11 below -9 dB at Lin 490 pH and a 24 um DC block,
 with Cshp unchanged: 11.18 dB. The load rppd went from 0.6 to 0.63 um (113 to about 117 ohm),
 which raised Sdd21 by 0.11 dB at every corner and cost as much isolation. The result is
@@ -604,6 +605,13 @@ Failures met while drawing the branches
   reason. The patch places the row 8 um further right.
 - The port bench printed its on-resistance from an earlier plot as ``ac1.ac1.ron_diff_ohm``,
   which signoff did not read. Each figure is now printed right after its own analysis.
+- ``make crossings`` first ran sparam and cmloop a second time with ``--at lowgain=1`` and stopped
+  on that run's exit status, because the high-gain rows such as gain are judged on a low-gain
+  run there and miss. The rows with ``at = {lowgain = 1}`` already take each bench into both
+  states, so the second pass is gone, and a missed row is recorded without ending the loop.
+- The model bench's compression deck, started beside the others through a pipe opened for
+  reading, stopped with "standard output was redirected", because its output goes to the log.
+  The pipe is opened for writing, and closing it waits for the run and returns its status.
 
 Low-gain state with mismatch
 ----------------------------
