@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners nfsweep compression-record cmloop-peak plots iip3 synth cosim clean
 
 all: typical
 
@@ -138,11 +138,13 @@ empty :=
 space := $(empty) $(empty)
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 
+# One run takes both gain states. The low-gain files end in _lowgain.
 touchstone: netlist gds
 	@mkdir -p build/touchstone
-	signoff sim $(CONFIG) touchstone --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/touchstone
+	signoff sim $(CONFIG) touchstone --corner $(CORNER_LIST) --at lowgain=0,1 -j $(JOBS) --out build/signoff/touchstone
 	@for corner in $(CORNERS); do \
-	  cp build/signoff/touchstone/spec/touchstone/$$corner/remneut.s4p build/touchstone/remneut_$$corner.s4p || exit 1; \
+	  cp build/signoff/touchstone/spec/touchstone/$${corner}_lowgain_0.0/remneut.s4p build/touchstone/remneut_$$corner.s4p || exit 1; \
+	  cp build/signoff/touchstone/spec/touchstone/$${corner}_lowgain_1.0/remneut.s4p build/touchstone/remneut_$${corner}_lowgain.s4p || exit 1; \
 	done
 
 # MISMATCH SPREAD, OUTSIDE CI
@@ -159,11 +161,16 @@ mismatch: netlist gds
 	@cat build/records/mismatch.txt
 
 # DATASHEET PLOTS, OUTSIDE CI
+# Both gain states at every corner: S-parameters, noise figure from 20 to 28 GHz, compression.
 compression-corners: netlist gds
-	signoff sim $(CONFIG) compression --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/compression
+	signoff sim $(CONFIG) compression --corner $(CORNER_LIST) --at lowgain=0,1 -j $(JOBS) --out build/signoff/compression
 
-plots: touchstone compression-corners
-	tclsh doc/figures/datasheet.tcl build/touchstone build/signoff/compression/spec/compression build/plots $(CORNERS)
+nfsweep: netlist gds
+	signoff sim $(CONFIG) nfsweep --corner $(CORNER_LIST) --at lowgain=0,1 -j $(JOBS) --out build/signoff/nfsweep
+
+plots: touchstone compression-corners nfsweep
+	tclsh doc/figures/datasheet.tcl build/touchstone build/signoff/compression/spec/compression \
+	  build/signoff/nfsweep/spec/nfsweep build/plots $(CORNERS)
 
 # TWO-TONE IIP3 RECORD, OUTSIDE CI
 # The model bench at every corner leaves its fitted parameters in its run folder, and

@@ -30,6 +30,18 @@ rfpost::run touchstone {
         }
         lappend comments "corner $corner"
     }
+    # signoff sets SIGNOFF_LOWGAIN only where a run overrides the deck's lowgain = 0.
+    set state high
+    if {[info exists ::env(SIGNOFF_LOWGAIN)]} {
+        set value [rfpost::number $::env(SIGNOFF_LOWGAIN) SIGNOFF_LOWGAIN]
+        if {$value != 0 && $value != 1} {
+            rfpost::fail "SIGNOFF_LOWGAIN is $value, not 0 or 1"
+        }
+        if {$value == 1} {
+            set state low
+        }
+    }
+    lappend comments "gain state $state (lowgain pin at [expr {$state eq {low} ? {vdd} : {0 V}}])"
     set numbered {}
     foreach port $ports {
         lappend numbered "port [expr {[llength $numbered] + 1}] $port"

@@ -5,6 +5,7 @@ set testsDir [file dirname [file normalize [info script]]]
 set projectDir [file dirname $testsDir]
 source [file join $projectDir benches post_touchstone.tcl]
 source [file join $projectDir benches post_tone.tcl]
+source [file join $projectDir benches nfsweep.tcl]
 
 set tclsh [info nameofexecutable]
 set driver [file join $projectDir doc figures datasheet.tcl]
@@ -132,20 +133,69 @@ proc compressionFolder {name gains args} {
     return $folder
 }
 
-# A record set of two corners: Touchstone files and compression folders
+proc noiseTable {path rows} {
+    set text "frequency nf_db gain_db\n"
+    foreach row $rows {
+        append text [format "%.6e %.6f %.6f\n" {*}$row 12.0]
+    }
+    writeText $path $text
+}
+
+# A record set of two corners in both gain states: Touchstone files, compression folders and
+# noise sweeps. The low-gain state has other values, so a swapped state shows.
 proc recordSet {name} {
     set root [file join $::scratch $name]
     file delete -force $root
     file mkdir [file join $root touchstone]
-    foreach corner {typical slow_cold} forward {4.0 3.0} {
+    foreach corner {typical slow_cold} forward {4.0 3.0} forwardLow {1.0 0.5} {
         set matrices [list [throughMatrix $forward 1.0 0.01 0.1] [throughMatrix $forward 0.0 0.02 0.2]]
         writeText [file join $root touchstone remneut_$corner.s4p] \
             [rfpost::touchstoneText {24.0e9 24.125e9} $matrices 50 {}]
+        set matrices [list [throughMatrix $forwardLow 0.0 0.001 0.3] [throughMatrix $forwardLow 0.0 0.001 0.3]]
+        writeText [file join $root touchstone remneut_${corner}_lowgain.s4p] \
+            [rfpost::touchstoneText {24.0e9 24.125e9} $matrices 50 {}]
     }
-    compressionFolder $name/compression/typical {15.0 14.9 14.5 13.8}
-    compressionFolder $name/compression/slow_cold {12.0 11.5 10.8 10.0} -28.6
+    compressionFolder $name/compression/typical_lowgain_0.0 {15.0 14.9 14.5 13.8}
+    compressionFolder $name/compression/slow_cold_lowgain_0.0 {12.0 11.5 10.8 10.0} -28.6
+    compressionFolder $name/compression/typical_lowgain_1.0 {2.0 1.9 1.5 0.8} -4.2
+    compressionFolder $name/compression/slow_cold_lowgain_1.0 {1.0 0.5 -0.2 -1.0} -5.1
+    foreach folder {typical_lowgain_0.0 slow_cold_lowgain_0.0 typical_lowgain_1.0 slow_cold_lowgain_1.0} \
+            nf {3.0 3.5 12.0 12.5} {
+        noiseTable [file join $root nfsweep $folder nfsweep.dat] \
+            [list [list 23.875e9 [expr {$nf + 0.2}]] [list 24.125e9 $nf] [list 24.375e9 [expr {$nf - 0.2}]]]
+    }
     return $root
 }
+
+proc driverArguments {root args} {
+    list [file join $root touchstone] [file join $root compression] [file join $root nfsweep] \
+        [file join $root data] {*}$args
+}
+
+# NOISE SWEEP
+test noise-1 {NF at the centre by interpolation, the worst in the band} -body {
+    set path [file join $::scratch noise1 nfsweep.dat]
+    noiseTable $path {{23.9e9 4.0} {24.0e9 3.0} {24.25e9 3.5} {24.3e9 9.0}}
+    rfpost::noiseSweep $path
+} -match near -result [near {nf_db 3.25 nf_band_max_db 3.5 points 4} 1e-9]
+
+test noise-2 {the worst in the band in the other order} -body {
+    set path [file join $::scratch noise2 nfsweep.dat]
+    noiseTable $path {{23.9e9 1.0} {24.0e9 3.5} {24.25e9 3.0} {24.3e9 0.5}}
+    rfpost::noiseSweep $path
+} -match near -result [near {nf_db 3.25 nf_band_max_db 3.5 points 4} 1e-9]
+
+test noise-3 {no point in the band, garbled value, falling frequency, missing file} -body {
+    set outside [file join $::scratch noise3a nfsweep.dat]
+    noiseTable $outside {{20.0e9 3.0} {28.0e9 3.5}}
+    set garbled [file join $::scratch noise3b nfsweep.dat]
+    writeText $garbled "frequency nf_db gain_db\n24.0e9 3.0 12.0\n24.125e9 nan 12.0\n"
+    set falling [file join $::scratch noise3c nfsweep.dat]
+    noiseTable $falling {{24.25e9 3.0} {24.0e9 3.5}}
+    list [errorOf {rfpost::noiseSweep $outside}] [errorOf {rfpost::noiseSweep $garbled}] \
+        [errorOf {rfpost::noiseSweep $falling}] [errorOf {rfpost::noiseSweep [file join $::scratch none nfsweep.dat]}]
+} -match glob -result {{nfsweep.dat: no point from 24.0 to 24.25 GHz}\
+    {nfsweep.dat line 3 column nf_db: *} {nfsweep.dat frequency*} {nfsweep.dat: file not found*}}
 
 # COMPRESSION RECORD
 test steps-1 {steps and P1dB read from post.log} -body {
@@ -181,47 +231,60 @@ test steps-3 {garbled lines and missing files} -body {
     {compression.txt: file not found in */steps3d}}
 
 # DRIVER
-test driver-1 {mixed-mode data in dB per corner} -body {
+test driver-1 {mixed-mode data in dB per corner and state} -body {
     set root [recordSet driver1]
     set data [file join $root data]
-    lassign [runDriver --data-only [file join $root touchstone] [file join $root compression] $data \
-        typical slow_cold] status out err
-    list $status $err [dataRows [file join $data sparam_typical.dat]] [dataRows [file join $data sparam_slow_cold.dat]]
+    lassign [runDriver --data-only {*}[driverArguments $root typical slow_cold]] status out err
+    list $status $err [dataRows [file join $data sparam_typical.dat]] [dataRows [file join $data sparam_slow_cold.dat]] \
+        [dataRows [file join $data sparam_low_slow_cold.dat]]
 } -match near -result [near [list 0 {} \
     [list [list 24.0 [expr {20.0 * log10(3.0)}] -40.0 -20.0] [list 24.125 [expr {20.0 * log10(4.0)}] \
         [expr {20.0 * log10(0.02)}] [expr {20.0 * log10(0.2)}]]] \
     [list [list 24.0 [expr {20.0 * log10(2.0)}] -40.0 -20.0] [list 24.125 [expr {20.0 * log10(3.0)}] \
-        [expr {20.0 * log10(0.02)}] [expr {20.0 * log10(0.2)}]]]] 1e-6]
+        [expr {20.0 * log10(0.02)}] [expr {20.0 * log10(0.2)}]]] \
+    [list [list 24.0 [expr {20.0 * log10(0.5)}] -60.0 [expr {20.0 * log10(0.3)}]] \
+        [list 24.125 [expr {20.0 * log10(0.5)}] -60.0 [expr {20.0 * log10(0.3)}]]]] 1e-6]
 
-test driver-2 {compression data and P1dB points in corner order} -body {
+test driver-2 {compression data and P1dB points in corner order, both states} -body {
     set root [recordSet driver2]
     set data [file join $root data]
-    runDriver --data-only [file join $root touchstone] [file join $root compression] $data typical slow_cold
-    list [dataRows [file join $data compression_slow_cold.dat]] [dataRows [file join $data p1db.dat]]
+    runDriver --data-only {*}[driverArguments $root typical slow_cold]
+    list [dataRows [file join $data compression_slow_cold.dat]] [dataRows [file join $data p1db.dat]] \
+        [dataRows [file join $data p1db_low.dat]]
 } -match near -result [near {{{-30.0 12.0 -18.0} {-29.0 11.5 -17.5} {-28.0 10.8 -17.2} {-27.0 10.0 -17.0}}\
-    {{-16.5 14.0} {-28.6 11.0}}} 1e-9]
+    {{-16.5 14.0} {-28.6 11.0}} {{-4.2 1.0} {-5.1 0.0}}} 1e-9]
 
-test driver-3 {missing Touchstone file, missing corner folder} -body {
+test driver-3 {noise figure data per corner and state} -body {
     set root [recordSet driver3]
     set data [file join $root data]
-    list [runDriver --data-only [file join $root touchstone] [file join $root compression] $data typical fast_cold] \
-        [lindex [runDriver --data-only [file join $root touchstone] [file join $root none] $data typical] 2]
-} -match glob -result {{1 {} {datasheet: remneut_fast_cold.s4p: file not found in */driver3/touchstone}}\
-    {datasheet: compression.txt: file not found in */driver3/none/typical}}
+    runDriver --data-only {*}[driverArguments $root slow_cold typical]
+    list [dataRows [file join $data nf_slow_cold.dat]] [dataRows [file join $data nf_low_typical.dat]]
+} -match near -result [near {{{23.875 3.7} {24.125 3.5} {24.375 3.3}} {{23.875 12.2} {24.125 12.0} {24.375 11.8}}} 1e-9]
 
-test driver-4 {no gnuplot fails before any data is written} -setup {
-    set env(GNUPLOT) nogp
-} -body {
+test driver-4 {missing Touchstone file, missing corner folder, missing low-gain sweep} -body {
     set root [recordSet driver4]
     set data [file join $root data]
-    list [runDriver [file join $root touchstone] [file join $root compression] $data typical] [file exists $data]
+    set first [runDriver --data-only {*}[driverArguments $root typical fast_cold]]
+    set none [lindex [runDriver --data-only [file join $root touchstone] [file join $root none] \
+        [file join $root nfsweep] $data typical] 2]
+    file delete [file join $root nfsweep typical_lowgain_1.0 nfsweep.dat]
+    list $first $none [lindex [runDriver --data-only {*}[driverArguments $root typical]] 2]
+} -match glob -result {{1 {} {datasheet: remneut_fast_cold.s4p: file not found in */driver4/touchstone}}\
+    {datasheet: compression.txt: file not found in */driver4/none/typical_lowgain_0.0}\
+    {datasheet: nfsweep.dat: file not found in */driver4/nfsweep/typical_lowgain_1.0}}
+
+test driver-5 {no gnuplot fails before any data is written} -setup {
+    set env(GNUPLOT) nogp
+} -body {
+    set root [recordSet driver5]
+    list [runDriver {*}[driverArguments $root typical]] [file exists [file join $root data]]
 } -cleanup {
     unset env(GNUPLOT)
 } -result {{1 {} {datasheet: nogp not found (Debian's gnuplot-nox)}} 0}
 
-test driver-5 {too few arguments} -body {
-    runDriver --data-only a b c
-} -result {1 {} {datasheet: usage: tclsh doc/figures/datasheet.tcl ?--data-only? TOUCHSTONES COMPRESSION DATA CORNER ...}}
+test driver-6 {too few arguments} -body {
+    runDriver --data-only a b c d
+} -result {1 {} {datasheet: usage: tclsh doc/figures/datasheet.tcl ?--data-only? TOUCHSTONES COMPRESSION NOISE DATA CORNER ...}}
 
 # CLEANUP
 file delete -force $scratch

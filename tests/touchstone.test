@@ -12,7 +12,7 @@ set tclsh [info nameofexecutable]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] touchstone-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_LOWGAIN} {
     if {[info exists env($name)]} {
         dict set savedEnv $name $env($name)
         unset env($name)
@@ -388,9 +388,30 @@ test post-2 {rows of the file are rows of the matrix, ports and option line give
         unset env($name)
     }
 } -match near -result [near {0 {} {{! remneut four-port S-parameters from ngspice .sp}\
-    {! corner typical, tt, 1.2 V, 27 C} {! port 1 rfinp, port 2 rfinn, port 3 rfoutp, port 4 rfoutn}\
+    {! corner typical, tt, 1.2 V, 27 C} {! gain state high (lowgain pin at 0 V)}\
+    {! port 1 rfinp, port 2 rfinn, port 3 rfoutp, port 4 rfoutn}\
     {! each frequency: rows S11 to S14, S21 to S24, S31 to S34, S41 to S44} {# GHz S RI R 50}}\
     {0.21 -1.002} 24.0} 1e-12]
+
+test post-2a {the gain state from SIGNOFF_LOWGAIN, a garbled one fails} -body {
+    set states {}
+    foreach value {1.0 0 0.5 on} {
+        set env(SIGNOFF_LOWGAIN) $value
+        set folder [runFolder post2a]
+        writeWrdata [file join $folder touchstone.dat] $bandFrequencies \
+            [list [labelledMatrix 1] [labelledMatrix 2] [labelledMatrix 3]]
+        lassign [runPost $folder] status out err
+        if {$status} {
+            lappend states $err
+        } else {
+            lappend states [lsearch -inline [split [readText [file join $folder remneut.s4p]] \n] {! gain state*}]
+        }
+    }
+    set states
+} -cleanup {
+    unset env(SIGNOFF_LOWGAIN)
+} -match glob -result {{! gain state low (lowgain pin at vdd)} {! gain state high (lowgain pin at 0 V)}\
+    {touchstone: SIGNOFF_LOWGAIN is 0.5, not 0 or 1} {touchstone: SIGNOFF_LOWGAIN*}}
 
 test post-3 {S12 and S21 swapped in the data moves Sdd21 and Sdd12} -body {
     set folder [runFolder post3]

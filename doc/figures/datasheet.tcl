@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. .. benches post_touchstone.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. benches post_tone.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches nfsweep.tcl]
 
 set figuresDir [file dirname [file normalize [info script]]]
 
@@ -12,15 +13,21 @@ proc writeColumns {path heading rows} {
     rfpost::writeText $path $text
 }
 
+# GAIN STATES
+# Each state's runs come from one signoff sim with --at lowgain=0,1, which names its folders
+# CORNER_lowgain_0.0 and CORNER_lowgain_1.0. Data and plots of the low-gain state end in _low.
+set states {high 0 "" low 1 _low}
+set touchstoneNames {high remneut_%s.s4p low remneut_%s_lowgain.s4p}
+
 try {
     set dataOnly [expr {[lindex $argv 0] eq "--data-only"}]
     if {$dataOnly} {
         set argv [lrange $argv 1 end]
     }
-    if {[llength $argv] < 4} {
-        rfpost::fail "usage: tclsh doc/figures/datasheet.tcl ?--data-only? TOUCHSTONES COMPRESSION DATA CORNER ..."
+    if {[llength $argv] < 5} {
+        rfpost::fail "usage: tclsh doc/figures/datasheet.tcl ?--data-only? TOUCHSTONES COMPRESSION NOISE DATA CORNER ..."
     }
-    set corners [lassign $argv touchstones compression data]
+    set corners [lassign $argv touchstones compression noise data]
 
     # gnuplot is looked for first, so a missing one fails before any work.
     set gnuplot [expr {[info exists env(GNUPLOT)] ? $env(GNUPLOT) : "gnuplot"}]
@@ -29,26 +36,38 @@ try {
     }
     file mkdir $data
 
-    # MIXED MODE
-    foreach corner $corners {
-        set path [file join $touchstones remneut_$corner.s4p]
-        set rows [lmap row [rfpost::mixedModeDb [rfpost::readTouchstone $path]] {
-            lreplace $row 0 0 [expr {[lindex $row 0] / 1e9}]
-        }]
-        writeColumns [file join $data sparam_$corner.dat] "frequency_ghz sdd21_db sdd12_db sdd11_db" $rows
-    }
+    foreach {state lowgain suffix} $states {
+        # MIXED MODE
+        foreach corner $corners {
+            set path [file join $touchstones [format [dict get $touchstoneNames $state] $corner]]
+            set rows [lmap row [rfpost::mixedModeDb [rfpost::readTouchstone $path]] {
+                lreplace $row 0 0 [expr {[lindex $row 0] / 1e9}]
+            }]
+            writeColumns [file join $data sparam${suffix}_$corner.dat] "frequency_ghz sdd21_db sdd12_db sdd11_db" $rows
+        }
 
-    # COMPRESSION
-    set points {}
-    foreach corner $corners {
-        set steps [rfpost::compressionSteps [file join $compression $corner]]
-        set rows [lmap power [dict get $steps powers] gain [dict get $steps gains] {
-            list $power $gain [expr {$power + $gain}]
-        }]
-        writeColumns [file join $data compression_$corner.dat] "input_dbm gain_db output_dbm" $rows
-        lappend points [list [dict get $steps p1db] [expr {[lindex [dict get $steps gains] 0] - 1.0}]]
+        # NOISE FIGURE
+        foreach corner $corners {
+            set table [rfpost::readTable [file join $noise ${corner}_lowgain_$lowgain.0 nfsweep.dat]]
+            rfpost::noiseSweep [file join $noise ${corner}_lowgain_$lowgain.0 nfsweep.dat]
+            set rows [lmap f [rfpost::column $table frequency] nf [rfpost::column $table nf_db] {
+                list [expr {$f / 1e9}] $nf
+            }]
+            writeColumns [file join $data nf${suffix}_$corner.dat] "frequency_ghz nf_db" $rows
+        }
+
+        # COMPRESSION
+        set points {}
+        foreach corner $corners {
+            set steps [rfpost::compressionSteps [file join $compression ${corner}_lowgain_$lowgain.0]]
+            set rows [lmap power [dict get $steps powers] gain [dict get $steps gains] {
+                list $power $gain [expr {$power + $gain}]
+            }]
+            writeColumns [file join $data compression${suffix}_$corner.dat] "input_dbm gain_db output_dbm" $rows
+            lappend points [list [dict get $steps p1db] [expr {[lindex [dict get $steps gains] 0] - 1.0}]]
+        }
+        writeColumns [file join $data p1db$suffix.dat] "input_dbm gain_db, one row per corner in the given order" $points
     }
-    writeColumns [file join $data p1db.dat] "input_dbm gain_db, one row per corner in the given order" $points
 
     # PLOTS
     if {!$dataOnly} {
