@@ -9,7 +9,7 @@ CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
+.PHONY: all schematics netlist gds lef figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
 
 all: typical
 
@@ -38,6 +38,21 @@ gds: $(GDS)
 $(GDS): build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd output=$@
+
+# ABSTRACTS OF THE DRAWN CELLS
+# Magic runs in a scratch folder of its own, with HOME there too, because CI runs with an
+# empty HOME.
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC_TMP := $(CURDIR)/build/tmp/magic
+LEFS := $(LAYOUTS:%=build/lef/%.lef)
+
+lef: $(LEFS)
+
+$(LEFS): build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p $(@D) $(MAGIC_TMP)/$*
+	cd $(MAGIC_TMP)/$* && HOME=$(MAGIC_TMP)/$* LEF_CELL=$* LEF_GDS=$(CURDIR)/$< LEF_OUT=$(CURDIR)/$@ \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/lef.tcl < /dev/null > $(CURDIR)/$(@D)/$*.log 2>&1 \
+	  || { rm -f $(CURDIR)/$@; cat $(CURDIR)/$(@D)/$*.log; exit 1; }
 
 # GAIN CONTROL LOGIC
 # abc hangs under a long TMPDIR.
@@ -94,7 +109,7 @@ rules: gds
 	done; exit $$status
 
 # SIGN-OFF
-check: test netlist gds rules synth cosim
+check: test netlist gds lef rules synth cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

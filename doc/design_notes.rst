@@ -723,3 +723,22 @@ fault still reruns the model bench at eight corners one after another, and that 
 of the faults' time. The clean-clone CI run of 9bd33af took 22 minutes on 8 cores (the table
 533 s, the faults 708 s), against 42 minutes for the first run on the drawn branches and a
 target of 20.
+
+LEF abstracts short of the implants
+-----------------------------------
+
+Magic's first abstract of the core was 136.2 by 96.03 um, 0.18 um short of the GDS at the bottom
+edge, where the pSD and EXTBlock of the gate resistor reach past all metal and poly. Magic turns
+pSD into device types of its own and keeps no extent of it, so its box stopped at the poly.
+signoff's lef check passed that abstract, but a block abutted on that edge would have overlapped
+the implant. Both layout scripts now draw a prBoundary (189/4) over the top cell's whole box,
+and Magic takes it as the cell's fixed box, so the core's abstract is 136.2 by 96.21 um
+(13,104 um2, the area that LVS gives). The port branch was already whole at 74.4 by 54.1 um.
+DRC and LVS still pass, and the extracted wiring did not move (206.8 fF in the core, 98.7 fF in
+the port branch).
+
+We also tried ``lef write -hide``. The core's base and reference ports are labelled inside the
+cell, and the hidden abstract cut them down to 0.2 um squares at the label points, closed in by
+obstruction on every side. The abstracts therefore keep each port's whole net as its pin and
+everything else as obstruction. Note that the pins then include the GatPoly heads of the rppd
+segments on their nets, because Magic writes the masterslice layer too.

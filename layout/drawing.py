@@ -15,6 +15,7 @@ VIA_SIZE = {"Cont": (0.16, 0.18, 0.07), "V1": (0.19, 0.29, 0.1), "V2": (0.19, 0.
             "TV1": (0.42, 0.42, 0.42)}  # size, space, enclosure
 TEXT_LAYER = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25),
               "M5": (67, 25), "TM1": (126, 25)}
+BOUNDARY_LAYER = (189, 4)
 
 
 def snap(value):
@@ -65,3 +66,8 @@ class Drawing:
 
     def pcell(self, name, parameters):
         return self.layout.create_cell(name, "SG13_dev", parameters)
+
+    # The boundary encloses every layer, implants too, and Magic takes it as the LEF's size.
+    def write(self, output):
+        self.top.shapes(self.layout.layer(*BOUNDARY_LAYER)).insert(self.top.bbox())
+        self.layout.write(output)

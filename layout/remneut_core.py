@@ -371,4 +371,4 @@ box("M2", -gate_x[-1] - 0.23, gate_top - 31.43, gate_x[-1] + 0.23, gate_top - 31
 box("M1", -0.13, gate_top + 0.07, gate_x[0] + 0.23, gate_top + 0.43)
 label("M1", "lowgain", -gate_x[0], gate_top + 0.25)
 
-layout.write(output)
+drawing.write(output)

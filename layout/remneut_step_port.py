@@ -174,4 +174,4 @@ box("M2", xc - 0.25, bottom, xc + 0.25, control[3])
 via_array("V1", control[0], control[1], control[2], control[3])
 label("M2", "lowgain", xc, bottom + 0.3)
 
-layout.write(output)
+drawing.write(output)

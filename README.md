@@ -153,8 +153,18 @@ from each collector to its own base and 0.90 to 0.93 fF to the opposite base, be
 `signoff run signoff/remneut_step_port.toml` judges the port branch alone: zero DRC errors, an
 LVS match, 98.7 fF of extracted wiring, and its own bench between differential ports at
 24.125 GHz. The on-resistance (port_ron, 72 to 173 ohm) reads 93.0 ohm at fast_cold to
-112.7 ohm at slow_hot, and the off capacitance (port_coff, at most 30 fF) 20.8 to 21.2 fF. Both
-configurations end in SIGNOFF PASS.
+112.7 ohm at slow_hot, and the off capacitance (port_coff, at most 30 fF) 20.8 to 21.2 fF.
+
+Each of the two configurations also judges the cell's LEF abstract, which Magic writes from the
+GDS (`make lef`, layout/lef.tcl):
+
+| Cell | Size | Pins |
+|---|---|---|
+| remneut_core | 136.2 by 96.21 um | bp, bn (input), cp, cn (output), iref (input, analog), lowgain (input), vss (ground) |
+| remneut_step_port | 74.4 by 54.1 um | a, b (inout), lowgain (input), vss (ground) |
+
+Every other shape is an obstruction, and the class is BLOCK. Both configurations end in
+SIGNOFF PASS.
 
 ## Real-number model
 
@@ -207,6 +217,7 @@ the pair current after the gate edge.
     make          # netlists, then the main benches side by side at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
     make gds      # build/gds/remneut_core.gds and remneut_step_port.gds from their layout scripts
+    make lef      # build/lef/remneut_core.lef and remneut_step_port.lef, Magic's abstracts of those GDS files
     make synth    # build/rtl/remneut_gain_ctrl.v, the gate-level netlist of the logic (Yosys, read_slang)
     make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, that netlist compiled for d_cosim in modechange
     make rules    # our own LU.b and wide-metal spacing checks on both GDS files
@@ -293,8 +304,7 @@ signoff/pending holds:
   logic_hold_slow, logic_setup_fast, logic_hold_fast). The logic has not been through the kit's
   stock OpenROAD flow, and no flow bench exists yet.
 - Parts not built yet: the OpenROAD flow with its netlist in modechange, the model bench split
-  by state with its agreement in each, LEF abstracts of the drawn cells and the datasheet in both
-  states.
+  by state with its agreement in each, and the datasheet in both states.
 
 The gain step at slow_hot is 10.27 dB against the row's 10 dB, and the mode change reads
 10.24 dB there. doc/design_notes.rst says why the drawn branches took that margin.
@@ -327,7 +337,7 @@ network.
 |---|---|
 | cells/ | xschem leaf cells, the coil symbols, the symbol of remneut, the script that types out the pair, the netlisting script |
 | spice/ | remneut_core.spice, remneut.spice, coil.spice |
-| layout/ | remneut_core.py (the core's layout), remneut_step_port.py (the port branch's layout), drawing.py (the drawing helpers both share), plot.py (their pictures), rules.py (LU.b and wide-metal spacing) |
+| layout/ | remneut_core.py (the core's layout), remneut_step_port.py (the port branch's layout), drawing.py (the drawing helpers both share), plot.py (their pictures), rules.py (LU.b and wide-metal spacing), lef.tcl (the Magic script that writes their LEF abstracts) |
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts and their library (post_*.tcl, one file a family of measurements) |
 | model/ | remneut.sv (the real-number model in two states), its testbench, the fit, the model bench, the IIP3 sweep |
 | rtl/ | remneut_gain_ctrl.sv, its self-checking and reset testbenches, the logic bench, the synthesis script |
