@@ -178,7 +178,7 @@ mismatch: netlist gds
 # DATASHEET PLOTS, OUTSIDE CI
 # Both gain states at every corner: S-parameters, noise figure from 20 to 28 GHz, compression.
 compression-corners: netlist gds
-	signoff sim $(CONFIG) compression --corner $(CORNER_LIST) --at lowgain=0,1 -j $(JOBS) --out build/signoff/compression
+	signoff sim $(CONFIG) compression --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/compression
 
 nfsweep: netlist gds
 	signoff sim $(CONFIG) nfsweep --corner $(CORNER_LIST) --at lowgain=0,1 -j $(JOBS) --out build/signoff/nfsweep

@@ -155,8 +155,8 @@ proc recordSet {name} {
         writeText [file join $root touchstone remneut_${corner}_lowgain.s4p] \
             [rfpost::touchstoneText {24.0e9 24.125e9} $matrices 50 {}]
     }
-    compressionFolder $name/compression/typical_lowgain_0.0 {15.0 14.9 14.5 13.8}
-    compressionFolder $name/compression/slow_cold_lowgain_0.0 {12.0 11.5 10.8 10.0} -28.6
+    compressionFolder $name/compression/typical {15.0 14.9 14.5 13.8}
+    compressionFolder $name/compression/slow_cold {12.0 11.5 10.8 10.0} -28.6
     compressionFolder $name/compression/typical_lowgain_1.0 {2.0 1.9 1.5 0.8} -4.2
     compressionFolder $name/compression/slow_cold_lowgain_1.0 {1.0 0.5 -0.2 -1.0} -5.1
     foreach folder {typical_lowgain_0.0 slow_cold_lowgain_0.0 typical_lowgain_1.0 slow_cold_lowgain_1.0} \
@@ -270,7 +270,7 @@ test driver-4 {missing Touchstone file, missing corner folder, missing low-gain 
     file delete [file join $root nfsweep typical_lowgain_1.0 nfsweep.dat]
     list $first $none [lindex [runDriver --data-only {*}[driverArguments $root typical]] 2]
 } -match glob -result {{1 {} {datasheet: remneut_fast_cold.s4p: file not found in */driver4/touchstone}}\
-    {datasheet: compression.txt: file not found in */driver4/none/typical_lowgain_0.0}\
+    {datasheet: compression.txt: file not found in */driver4/none/typical}\
     {datasheet: nfsweep.dat: file not found in */driver4/nfsweep/typical_lowgain_1.0}}
 
 test driver-5 {no gnuplot fails before any data is written} -setup {

@@ -14,9 +14,11 @@ proc writeColumns {path heading rows} {
 }
 
 # GAIN STATES
-# Each state's runs come from one signoff sim with --at lowgain=0,1, which names its folders
-# CORNER_lowgain_0.0 and CORNER_lowgain_1.0. Data and plots of the low-gain state end in _low.
-set states {high 0 "" low 1 _low}
+# The noise sweeps come from one signoff sim with --at lowgain=0,1, which names its folders
+# CORNER_lowgain_0.0 and CORNER_lowgain_1.0. The compression bench runs as its rows ask, in
+# folders CORNER and CORNER_lowgain_1.0, because a forced lowgain = 0 fails the low-gain row.
+# Data and plots of the low-gain state end in _low.
+set states {high 0 "" "" low 1 _low _lowgain_1.0}
 set touchstoneNames {high remneut_%s.s4p low remneut_%s_lowgain.s4p}
 
 try {
@@ -36,7 +38,7 @@ try {
     }
     file mkdir $data
 
-    foreach {state lowgain suffix} $states {
+    foreach {state lowgain suffix compressionSuffix} $states {
         # MIXED MODE
         foreach corner $corners {
             set path [file join $touchstones [format [dict get $touchstoneNames $state] $corner]]
@@ -59,7 +61,7 @@ try {
         # COMPRESSION
         set points {}
         foreach corner $corners {
-            set steps [rfpost::compressionSteps [file join $compression ${corner}_lowgain_$lowgain.0]]
+            set steps [rfpost::compressionSteps [file join $compression $corner$compressionSuffix]]
             set rows [lmap power [dict get $steps powers] gain [dict get $steps gains] {
                 list $power $gain [expr {$power + $gain}]
             }]
