@@ -7,7 +7,7 @@ CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out remneut_step_base remneut_step_port
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
+BENCHES := sparam noise function cmloop compression biasloop model model_low gainstep modechange logic
 
 .PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
 
@@ -166,16 +166,21 @@ plots: touchstone compression-corners
 	tclsh doc/figures/datasheet.tcl build/touchstone build/signoff/compression/spec/compression build/plots $(CORNERS)
 
 # TWO-TONE IIP3 RECORD, OUTSIDE CI
-# The model bench at every corner leaves its fitted parameters in its run folder, and
-# model/iip3.tcl sweeps the model from them. The transistors run two-tone at typical alone.
+# Both halves of the model bench at every corner leave their fitted parameters in their run
+# folders, and model/iip3.tcl sweeps the model from them in each state. The transistors run
+# two-tone at typical alone, once in each state.
+TWOTONE_HIGH := build/records/iip3_twotone/spec/twotone/typical
+TWOTONE_LOW := build/records/iip3_twotone_low/spec/twotone/typical_lowgain_1.0
 iip3: netlist gds
 	@mkdir -p build/records
-	@rm -rf build/records/iip3 build/records/iip3_twotone
-	set -o pipefail; signoff sim $(CONFIG) model --corner $(CORNER_LIST) -j $(JOBS) --out build/records/iip3 \
+	@rm -rf build/records/iip3 build/records/iip3_twotone build/records/iip3_twotone_low
+	set -o pipefail; signoff sim $(CONFIG) model model_low --corner $(CORNER_LIST) -j $(JOBS) --out build/records/iip3 \
 	  2>&1 | tee build/records/iip3_model.txt
 	set -o pipefail; signoff sim $(CONFIG) twotone --corner typical --out build/records/iip3_twotone \
 	  2>&1 | tee build/records/iip3_twotone.txt
-	tclsh model/iip3.tcl build/records/iip3 build/records/iip3_twotone $(CORNERS) > build/records/iip3.sweep
+	set -o pipefail; signoff sim $(CONFIG) twotone --corner typical --at lowgain=1 --out build/records/iip3_twotone_low \
+	  2>&1 | tee -a build/records/iip3_twotone.txt
+	tclsh model/iip3.tcl build/records/iip3 $(TWOTONE_HIGH) $(TWOTONE_LOW) $(CORNERS) > build/records/iip3.sweep
 	cat build/records/iip3_model.txt build/records/iip3_twotone.txt build/records/iip3.sweep > build/records/iip3.txt
 	@rm build/records/iip3.sweep
 	@cat build/records/iip3.txt

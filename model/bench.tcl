@@ -14,16 +14,24 @@ namespace eval modelbench {
 # DECKS
 # Each deck is the bench's own file with its amplifier include replaced by the corner's header,
 # the extracted netlist, the top level and the supplies.
-# The gain state that signoff gives a row's at = {lowgain = 1}, 0 where none is given
-proc modelbench::state {} {
-    if {![info exists ::env(SIGNOFF_LOWGAIN)] || $::env(SIGNOFF_LOWGAIN) eq ""} {
-        return 0
+# The gain state comes from the bench's own argument. SIGNOFF_LOWGAIN, where a row's at or
+# --at sets it, must agree with it, so a run in the wrong state never reaches a row.
+proc modelbench::state {arguments} {
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {high low}} {
+        rfpost::fail "usage: tclsh model/bench.tcl high|low, got \"[join $arguments]\""
+    }
+    set state [expr {[lindex $arguments 0] eq "low" ? 1 : 0}]
+    if {![info exists ::env(SIGNOFF_LOWGAIN)] || [string trim $::env(SIGNOFF_LOWGAIN)] eq ""} {
+        return $state
     }
     set value [string trim $::env(SIGNOFF_LOWGAIN)]
     if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
         rfpost::fail "SIGNOFF_LOWGAIN is \"$value\", not 0 or 1"
     }
-    expr {$value == 1 ? 1 : 0}
+    if {($value == 1) != $state} {
+        rfpost::fail "SIGNOFF_LOWGAIN is $value, but the bench runs the [lindex $arguments 0]-gain state"
+    }
+    return $state
 }
 
 proc modelbench::deck {source header netlist folder {state 0}} {
@@ -106,6 +114,7 @@ if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info scr
 }
 
 rfpost::run model {
+    set state [modelbench::state $argv]
     set header [rfpost::environment SIGNOFF_HEADER]
     set netlist [rfpost::environment SIGNOFF_NETLIST]
     set folder [rfpost::environment SIGNOFF_DIR]
@@ -117,7 +126,6 @@ rfpost::run model {
     }
     rfpost::note "corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unnamed}}]"
 
-    set state [modelbench::state]
     rfpost::note "gain state [expr {$state ? {low} : {high}}]"
 
     # TRANSISTORS

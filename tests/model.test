@@ -6,6 +6,7 @@ set root [file dirname $testsDir]
 set casesDir [file join $testsDir cases]
 source [file join $root model testbench.tcl]
 source [file join $root model bench.tcl]
+source [file join $root model iip3.tcl]
 
 set pi [expr {acos(-1.0)}]
 set tclsh [info nameofexecutable]
@@ -385,25 +386,34 @@ test deck-3 {a low-gain deck sets the state parameter} -body {
     lsearch -all -inline -glob [split [readText $deck] \n] ".param lowgain=*"
 } -result {{.param lowgain=1}}
 
-test state-1 {the gain state comes from SIGNOFF_LOWGAIN} -body {
-    set results {}
-    foreach value {{} 0 1 1.0} {
+test state-1 {the bench's argument sets the state, and SIGNOFF_LOWGAIN may agree with it} -body {
+    set results [list [modelbench::state high] [modelbench::state low]]
+    foreach {argument value} {high {} low {} high 0 low 1 low 1.0 high 0.0} {
         set env(SIGNOFF_LOWGAIN) $value
-        lappend results [modelbench::state]
-    }
-    unset env(SIGNOFF_LOWGAIN)
-    lappend results [modelbench::state]
-} -result {0 0 1 1 0}
-
-test state-2 {a garbled gain state fails} -body {
-    set results {}
-    foreach value {2 high -1} {
-        set env(SIGNOFF_LOWGAIN) $value
-        lappend results [errorOf {modelbench::state}]
+        lappend results [modelbench::state $argument]
     }
     unset env(SIGNOFF_LOWGAIN)
     set results
-} -result {{SIGNOFF_LOWGAIN is "2", not 0 or 1} {SIGNOFF_LOWGAIN is "high", not 0 or 1} {SIGNOFF_LOWGAIN is "-1", not 0 or 1}}
+} -result {0 1 0 1 0 1 1 0}
+
+test state-2 {a missing or garbled argument fails} -body {
+    lmap arguments {{} medium HIGH 1 {high low}} {errorOf {modelbench::state $arguments}}
+} -result {{usage: tclsh model/bench.tcl high|low, got ""} {usage: tclsh model/bench.tcl high|low, got "medium"}\
+    {usage: tclsh model/bench.tcl high|low, got "HIGH"} {usage: tclsh model/bench.tcl high|low, got "1"}\
+    {usage: tclsh model/bench.tcl high|low, got "high low"}}
+
+test state-3 {SIGNOFF_LOWGAIN garbled or against the argument fails} -body {
+    set results {}
+    foreach {argument value} {high 2 low high high -1 high 1 low 0 low 0.0} {
+        set env(SIGNOFF_LOWGAIN) $value
+        lappend results [errorOf {modelbench::state $argument}]
+    }
+    unset env(SIGNOFF_LOWGAIN)
+    set results
+} -result {{SIGNOFF_LOWGAIN is "2", not 0 or 1} {SIGNOFF_LOWGAIN is "high", not 0 or 1}\
+    {SIGNOFF_LOWGAIN is "-1", not 0 or 1} {SIGNOFF_LOWGAIN is 1, but the bench runs the high-gain state}\
+    {SIGNOFF_LOWGAIN is 0, but the bench runs the low-gain state}\
+    {SIGNOFF_LOWGAIN is 0.0, but the bench runs the low-gain state}}
 
 test deck-2 {a bench without the amplifier include, or with two} -body {
     set run [folder deck_bad]
@@ -416,9 +426,20 @@ test deck-2 {a bench without the amplifier include, or with two} -body {
     {twice.spice: expected one ".include amplifier.spice" line, found 2}}
 
 test bench-1 {the bench outside signoff fails} -body {
-    lassign [runScript [file join $root model bench.tcl] {}] status out err
+    lassign [runScript [file join $root model bench.tcl] {low}] status out err
     list $status $out $err
 } -result {1 {} {model: SIGNOFF_HEADER is not set: run this bench through signoff}}
+
+test bench-3 {the bench without its state, or with a garbled one, fails before any deck} -body {
+    set results {}
+    foreach arguments {{} {middle} {low high}} {
+        lassign [runScript [file join $root model bench.tcl] $arguments] status out err
+        lappend results $status $out $err
+    }
+    set results
+} -result {1 {} {model: usage: tclsh model/bench.tcl high|low, got ""}\
+    1 {} {model: usage: tclsh model/bench.tcl high|low, got "middle"}\
+    1 {} {model: usage: tclsh model/bench.tcl high|low, got "low high"}}
 
 test bench-2 {a failed simulation stops the bench} -body {
     set run [folder bench_fail]
@@ -429,7 +450,7 @@ test bench-2 {a failed simulation stops the bench} -body {
     set env(SIGNOFF_NETLIST) [file join $run cells.spice]
     set env(SPICE_USERINIT_DIR) $run
     try {
-        lassign [runScript [file join $root model bench.tcl] {}] status out err
+        lassign [runScript [file join $root model bench.tcl] {high}] status out err
         list $status [string trim $out] $err
     } finally {
         foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR} {
@@ -539,6 +560,58 @@ test lowgain-4 {the low state clamps at its own peak} -body {
     set peak [expr {sqrt(1.0 / 9.0)}]
     expr {$largest / (pow(10.0, 2.16 / 20.0) * ($peak - 3.0 * $peak ** 3))}
 } -match near -result [near 1.0 1e-9]
+
+# IIP3 RECORD INPUT
+# The parameter files are those that a run of each half leaves, with values from a typical run.
+proc parameterFolder {name case} {
+    set path [folder $name]
+    file copy [file join $::casesDir $case] [file join $path model_parameters.txt]
+    return $path
+}
+
+test record-1 {each state's parameters are read under its own names} -body {
+    list [iip3::parameters [parameterFolder record_high model_parameters_high.txt] high] \
+        [iip3::parameters [parameterFolder record_low model_parameters_low.txt] low]
+} -result {{{SEED 1.0 LOWGAIN 0 GAIN_DB 14.53 NF_DB 3.19 K3 -26.3 K5 310.0}\
+    {GAIN_DB 14.53 NF_DB 3.19 K3 -26.3 K5 310.0}}\
+    {{SEED 1.0 LOWGAIN 1.0 GAIN_DB_LOW 2.688 NF_DB_LOW 11.867 K3_LOW -1.7846 K5_LOW 1.4331}\
+    {GAIN_DB 2.688 NF_DB 11.867 K3 -1.7846 K5 1.4331}}}
+
+test record-2 {a run of the other state, a missing key or a missing file fails} -body {
+    set high [parameterFolder record_swap_high model_parameters_high.txt]
+    set low [parameterFolder record_swap_low model_parameters_low.txt]
+    set short [parameterFolder record_short model_parameters_short.txt]
+    list [errorOf {iip3::parameters $high low}] [errorOf {iip3::parameters $low high}] \
+        [errorOf {iip3::parameters $short low}] [errorOf {iip3::parameters [folder record_empty] high}]
+} -match glob -result {{model_parameters.txt in * holds LOWGAIN 0, not a low-gain run}\
+    {model_parameters.txt in * holds LOWGAIN 1.0, not a high-gain run}\
+    {model_parameters.txt: missing key K5_LOW} {model_parameters.txt: file not found in *}}
+
+test record-3 {the low state's set drives the model in the sweep} -body {
+    set folder [parameterFolder record_sweep model_parameters_low.txt]
+    lassign [iip3::sweep $folder low] plain steps
+    set first [lindex $steps 0]
+    list [dict get $plain GAIN_DB] [llength $steps] [expr {[dict get $first fund_low] - [dict get $first pin]}]
+} -match near -result [near {2.688 19 2.688} 0.01]
+
+test record-4 {a twotone post log and its IIP3, missing or doubled} -body {
+    set run [folder record_twotone]
+    file copy [file join $casesDir twotone_post.log] [file join $run post.log]
+    set doubled [folder record_doubled]
+    writeText [file join $doubled post.log] "iip3_dbm = -5.0\niip3_dbm = -6.0\n"
+    set garbled [folder record_garbled]
+    writeText [file join $garbled post.log] "iip3_dbm = -5.0e\n"
+    list [lindex [iip3::twotoneLog $run] 1] [errorOf {iip3::twotoneLog [folder record_no_log]}] \
+        [errorOf {iip3::twotoneLog $doubled}] [errorOf {iip3::twotoneLog $garbled}]
+} -match glob -result {-5.88 {post.log: file not found in *} {post.log in * holds 2 iip3_dbm lines, not one}\
+    {post.log iip3_dbm: cannot read "-5.0e" as a number}}
+
+test record-5 {the record without its folders fails} -body {
+    lassign [runScript [file join $root model iip3.tcl] [list $scratch a b]] status out err
+    lassign [runScript [file join $root model iip3.tcl] [list [file join $scratch none] a b typical]] status2 out2 err2
+    list $status $err $status2 $err2
+} -match glob -result {1 {iip3: usage: tclsh model/iip3.tcl MODEL_RUNS TWOTONE_HIGH TWOTONE_LOW CORNER...}\
+    1 {iip3: no model run for typical in *}}
 
 # CLEANUP
 file delete -force $scratch

@@ -168,9 +168,18 @@ It prints gain_db, gain_error_db and iip3_dbm. The datasheet gives its ports, pa
 fit. `tclsh model/fit.tcl RUN_FOLDER` prints the fit of one compression run alone.
 
 The model has a lowgain input and a second parameter set for the low-gain state. The model
-bench takes the state from a row's `at = {lowgain = 1}` (`signoff sim ... model --at
-lowgain=1`), runs the same decks with the branches switched on and sets the low-gain set. No
-row runs it in that state yet, so its low-gain figures are a record (datasheet, Model).
+bench is split by state into two benches on the same four cells: model (`tclsh model/bench.tcl
+high`) and model_low (`tclsh model/bench.tcl low`). The argument sets the state of every deck
+and of the model, and a run whose SIGNOFF_LOWGAIN disagrees with it fails. model_low prints the
+same figures, and its rows are the project's own:
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_agreement_low | model_low.gain_error_db | at most 0.5 dB |
+| model_gain_low | model_low.gain_db | -6 to 8 dB |
+
+The replica fault's model row (model_gain) is on the high-gain half, so the fault reruns that
+half alone.
 
 ## Low-gain mode and mode change
 
@@ -230,12 +239,13 @@ the two supply and temperature crossings that the configuration has no corner fo
 at 1.14 V, slow and cold at 1.26 V), outside CI. sparam and cmloop take both gain states there.
 doc/design_notes.rst holds the last record.
 
-`make iip3` runs the model bench at every corner, two at a time, and sweeps the model's
-two-tone response from -50 to -5 dBm a tone with model/iip3.tcl. The IM3 and fundamental slopes
-and the extrapolated IIP3 are taken over the steps whose gain lies within 0.5 dB of the lowest
-step's. One transistor run of benches/twotone.spice at typical (-35 to -15 dBm a tone) stands
-beside it. The record is build/records/iip3.txt, outside CI, because the corners take about
-13 minutes on two cores.
+`make iip3` runs both halves of the model bench at every corner, two runs at a time, and
+model/iip3.tcl sweeps the model's two-tone response from -50 to -5 dBm a tone in each state from
+the parameters that each run leaves. The IM3 and fundamental slopes and the extrapolated IIP3 are
+taken over the steps whose gain lies within 0.5 dB of the lowest step's. One transistor run of
+benches/twotone.spice at typical in each state stands beside it (-35 to -15 dBm a tone in the
+high-gain state, -25 to -5 dBm in the low-gain state). The record is build/records/iip3.txt,
+outside CI.
 
 `make compression-record` runs the compression bench with its 5 ns power steps and again with
 40 ns steps, in the high-gain state at typical and skew_over_cold and in the low-gain state at
@@ -292,9 +302,8 @@ signoff/pending holds:
 - The five locked rows on the logic's routing and slack (logic_routed, logic_setup_slow,
   logic_hold_slow, logic_setup_fast, logic_hold_fast). The logic has not been through the kit's
   stock OpenROAD flow, and no flow bench exists yet.
-- Parts not built yet: the OpenROAD flow with its netlist in modechange, the model bench split
-  by state with its agreement in each, LEF abstracts of the drawn cells and the datasheet in both
-  states.
+- Parts not built yet: the OpenROAD flow with its netlist in modechange, LEF abstracts of the
+  drawn cells and the datasheet in both states.
 
 The gain step at slow_hot is 10.27 dB against the row's 10 dB, and the mode change reads
 10.24 dB there. doc/design_notes.rst says why the drawn branches took that margin.
