@@ -325,9 +325,9 @@ free fit has no input at which the slope reaches zero, it is redone with k5 on t
 bench's tone (-40 dBm available at 24.125 GHz, noise on) and on two tones of -30 dBm each at
 24.1 and 24.15 GHz (noise off, so the IM3 bins hold the polynomial's products alone).
 
-A run with lowgain = 1 (``signoff sim signoff/remneut.toml model --at lowgain=1``) runs the
-same decks with the branches switched on, with the compression sweep from -20 dBm, and sets the
-low-gain parameter set with the model held in the low-gain state.
+The low-gain half (bench model_low, ``tclsh model/bench.tcl low``) runs the same decks with the
+branches switched on, with the compression sweep from -20 dBm, and sets the low-gain parameter
+set with the model held in the low-gain state. Its figures carry the same names.
 
 Model against the extracted transistors in the high-gain state, from the model bench in the
 same sign-off run. The
@@ -349,19 +349,35 @@ skew_over_hot      15.09       14.94        0.15        -5.94       -26.2       
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ===========
 
 (b) marks a fit on the bound k5 = 9 k3^2 / 20. The model's gain is Sdd21, and most of the gain
-error is the transient's own integration error at a 1 ps step (doc/design_notes.rst). A two-tone
-run of the transistors at typical (``signoff sim signoff/remneut.toml twotone --corner
-typical``, the transistor half of ``make iip3``, -35 to -25 dBm a tone) gave an IIP3 of
--5.88 dBm with an IM3 slope of 3.02 after the low-gain mode was added and before the branches
-were drawn, beside -6.07 dBm from the model of that circuit. It has not been rerun on the drawn
-branches. The model's own two-tone sweep over every corner (``make iip3``) was last run on the
-circuit before the step branches, where it gave fundamental slopes of 0.987 to 0.989 and IM3
-slopes of 2.989 to 2.998. It has not been rerun either.
+error is the transient's own integration error at a 1 ps step (doc/design_notes.rst).
 
-In the low-gain state at typical (``signoff sim signoff/remneut.toml model --corner typical
---at lowgain=1``, on the circuit before the branches were drawn) the model gain was 1.64 dB against 1.45 dB
-from the transistors, a gain error of 0.19 dB, with k3 of -1.45 per V^2, k5 of 0.94 per V^4 on
-the bound and an IIP3 of +6.6 dBm. No row holds the low-gain model yet.
+Model against the extracted transistors in the low-gain state, from ``make iip3`` on 399440f
+(the model and model_low benches at every corner, the same decks and netlists as the sign-off
+run). The rows model_agreement_low (at most 0.5 dB) and model_gain_low (-6 to 8 dB) are the
+project's own.
+
+=================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
+Corner             Model gain  Transistors  Gain error  NF set      IIP3        k3          k5
+                   (dB)        (dB)         (dB)        (dB)        (dBm)       (1/V^2)     (1/V^4)
+=================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
+typical            2.73        2.55         0.18        11.87       5.72        -1.78       1.43 (b)
+slow_cold          2.42        2.21         0.21        11.32       6.07        -1.65       1.17
+slow_hot           1.07        0.85         0.22        12.81       5.58        -1.85       1.53 (b)
+fast_cold          4.71        4.56         0.15        10.41       5.70        -1.80       1.45 (b)
+skew_under_cold    2.31        2.15         0.16        10.91       6.05        -1.66       1.03
+skew_under_hot     1.04        0.87         0.17        12.48       5.56        -1.85       1.31
+skew_over_cold     4.73        4.54         0.20        11.04       5.86        -1.73       1.35 (b)
+skew_over_hot      3.23        3.02         0.21        12.59       5.87        -1.72       1.34 (b)
+=================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
+
+``make iip3`` also sweeps the model's two-tone response from -50 to -5 dBm a tone at every
+corner in each state (model/iip3.tcl), with a transistor run of benches/twotone.spice at typical
+in each state beside it. Over the linear steps the sweep gives fundamental slopes of 0.986 to
+0.991 and IM3 slopes of 2.988 to 2.997 in the high-gain state, 0.993 to 0.994 and 2.994 to 2.996
+in the low-gain state, and IIP3 within 0.01 dB of the bench's own figure at every corner. At
+typical the transistors give -5.62 dBm (-35 to -25 dBm a tone, IM3 slope 2.995) in the high-gain
+state and +6.37 dBm (-25 to -15 dBm a tone, IM3 slope 3.005) in the low-gain state, beside
+-5.96 and +5.72 dBm from the model.
 
 Dynamic range
 -------------

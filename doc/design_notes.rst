@@ -723,3 +723,26 @@ fault still reruns the model bench at eight corners one after another, and that 
 of the faults' time. The clean-clone CI run of 9bd33af took 22 minutes on 8 cores (the table
 533 s, the faults 708 s), against 42 minutes for the first run on the drawn branches and a
 target of 20.
+
+Model bench in both states
+--------------------------
+
+The model bench is now two benches on the same four cells, model (high gain) and model_low, and
+the bench's argument sets the state of every deck and of the model. The replica fault's row is
+on model, so the fault reruns the high-gain half alone (a fault with ``fails = "spec:ROW"``
+simulates that row alone, as ``signoff help spec`` states). ``make iip3`` ran both halves at the
+eight corners with two runs at a time. The low-gain model reads 1.04 dB (skew_under_hot) to 4.73
+dB (skew_over_cold), within 0.15 to 0.22 dB of the transistors' transient gain, and its noise
+figure is set from the noise deck in that state (10.41 to 12.81 dB). Each low-gain run took 82
+to 108 s of wall time and about 105 to 130 s of CPU (134 s measured at typical), because its
+short decks run beside the compression deck, so the half adds about 930 s of CPU to a CI run.
+
+A low-gain IIP3 near +6 dBm puts the IM3 of a -35 dBm step more than 80 dB below the tones, under
+the transient's own floor, so benches/twotone.spice starts its steps at -25 dBm in that state.
+From -25 to -15 dBm it read +6.37 dBm with an IM3 slope of 3.005 at typical, beside +5.72 dBm from
+the model, and -5.62 dBm (slope 2.995, -35 to -25 dBm) in the high-gain state beside -5.96 dBm.
+
+The first ``make iip3`` stopped in model/iip3.tcl after both benches had run, with "no -5.9615
+run for slow_cold". The bench's IIP3 was stored in the loop variable that names the bench, so
+the second corner looked for a folder named after a number. The figure has its own variable,
+and tests/model.test now runs the record on two corners in each state.

@@ -105,14 +105,14 @@ rfpost::run iip3 {
                 }
             }
             set fit [modelfit::sweepIip3 $points]
-            set bench [iip3::benchFigure $folder iip3_dbm]
+            set benchIip3 [iip3::benchFigure $folder iip3_dbm]
             puts [format "slopes %.3f (fundamental) and %.3f (IM3) from %.2f to %.2f dBm per tone, %d steps" \
                 [dict get $fit fund_slope] [dict get $fit im3_slope] [dict get $fit first_dbm] \
                 [dict get $fit last_dbm] [dict get $fit points]]
-            puts [format "extrapolated IIP3 %.2f dBm, bench iip3_dbm %.2f dBm" [dict get $fit iip3_dbm] $bench]
+            puts [format "extrapolated IIP3 %.2f dBm, bench iip3_dbm %.2f dBm" [dict get $fit iip3_dbm] $benchIip3]
             puts ""
             lappend summary [list $state $corner [iip3::benchFigure $folder gain_db] \
-                [iip3::benchFigure $folder transistor_gain_db] [dict get $fit iip3_dbm] $bench \
+                [iip3::benchFigure $folder transistor_gain_db] [dict get $fit iip3_dbm] $benchIip3 \
                 [dict get $fit fund_slope] [dict get $fit im3_slope]]
         }
     }

@@ -587,12 +587,28 @@ test record-2 {a run of the other state, a missing key or a missing file fails} 
     {model_parameters.txt in * holds LOWGAIN 1.0, not a high-gain run}\
     {model_parameters.txt: missing key K5_LOW} {model_parameters.txt: file not found in *}}
 
-test record-3 {the low state's set drives the model in the sweep} -body {
-    set folder [parameterFolder record_sweep model_parameters_low.txt]
-    lassign [iip3::sweep $folder low] plain steps
-    set first [lindex $steps 0]
-    list [dict get $plain GAIN_DB] [llength $steps] [expr {[dict get $first fund_low] - [dict get $first pin]}]
-} -match near -result [near {2.688 19 2.688} 0.01]
+# Cubics with a3 / a1 of -30 and -3 per V^2 have IIP3 of -6.532 and +3.468 dBm (cubic-1). The
+# sweep's mean lies up to 0.04 dB lower, because the fundamental compresses over its range.
+test record-3 {the record sweeps each state from its own set} -body {
+    set runs [folder record_runs]
+    foreach bench {model model_low} state {high low} gain {15.2 2.2} {
+        foreach corner {typical slow_cold} {
+            set run [file join $runs spec $bench $corner]
+            file mkdir $run
+            file copy [file join $casesDir model_parameters_cubic_$state.txt] [file join $run model_parameters.txt]
+            writeText [file join $run command.log] "gain_db = $gain\ntransistor_gain_db = $gain\niip3_dbm = 0.0\n"
+        }
+    }
+    set high [folder record_twotone_high]
+    set low [folder record_twotone_low]
+    file copy [file join $casesDir twotone_post.log] [file join $high post.log]
+    writeText [file join $low post.log] "iip3_dbm = 6.4\n"
+    lassign [runScript [file join $root model iip3.tcl] [list $runs $high $low typical slow_cold]] status out err
+    set found [figures [join [lsearch -all -inline -regexp [split $out \n] {^iip3_}] \n]]
+    list $status [dict get $found iip3_high_typical_dbm] [dict get $found iip3_high_slow_cold_dbm] \
+        [dict get $found iip3_low_typical_dbm] [dict get $found iip3_low_slow_cold_dbm] \
+        [dict get $found iip3_transistors_high_typical_dbm] [dict get $found iip3_transistors_low_typical_dbm]
+} -match near -result [near {0 -6.532 -6.532 3.468 3.468 -5.88 6.4} 0.05]
 
 test record-4 {a twotone post log and its IIP3, missing or doubled} -body {
     set run [folder record_twotone]

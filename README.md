@@ -245,7 +245,7 @@ the parameters that each run leaves. The IM3 and fundamental slopes and the extr
 taken over the steps whose gain lies within 0.5 dB of the lowest step's. One transistor run of
 benches/twotone.spice at typical in each state stands beside it (-35 to -15 dBm a tone in the
 high-gain state, -25 to -5 dBm in the low-gain state). The record is build/records/iip3.txt,
-outside CI.
+outside CI, because it takes about 21 minutes on two cores.
 
 `make compression-record` runs the compression bench with its 5 ns power steps and again with
 40 ns steps, in the high-gain state at typical and skew_over_cold and in the low-gain state at
@@ -303,7 +303,7 @@ signoff/pending holds:
   logic_hold_slow, logic_setup_fast, logic_hold_fast). The logic has not been through the kit's
   stock OpenROAD flow, and no flow bench exists yet.
 - Parts not built yet: the OpenROAD flow with its netlist in modechange, LEF abstracts of the
-  drawn cells and the datasheet in both states.
+  drawn cells and the datasheet's dynamic-range budget in the low-gain state.
 
 The gain step at slow_hot is 10.27 dB against the row's 10 dB, and the mode change reads
 10.24 dB there. doc/design_notes.rst says why the drawn branches took that margin.
