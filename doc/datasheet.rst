@@ -382,38 +382,91 @@ state and +6.37 dBm (-25 to -15 dBm a tone, IM3 slope 3.005) in the low-gain sta
 Dynamic range
 -------------
 
-We take the radar's IF bandwidth as 100 kHz, which passes the beat of a 250 MHz chirp of 1 ms
-from targets up to about 60 m. The input-referred noise floor is then
--174 dBm/Hz + 10 log10(100 kHz) + NF, which is -124 dBm + NF.
+We take a chirp of 250 MHz in 1 ms, so one range bin of the FMCW spectrum is about 1 kHz wide
+and covers about 0.6 m, and an IF bandwidth of 100 kHz, which passes the beat of targets up to
+about 60 m. The input-referred noise floor is -174 dBm/Hz + 10 log10(B) + NF, which is
+-144 dBm + NF in one bin and -124 dBm + NF over the whole IF band. A target is detected against
+the floor of its own bin, while the IF chain after the amplifier sees the whole band.
 
-The table sets that floor against the input P1dB (the strongest single echo that keeps the gain
-within 1 dB) and against the IIP3 (the strongest pair of equal echoes whose third-order products
-stay at the noise floor, (floor + 2 IIP3) / 3), from the figures above, in the high-gain state.
+The tables set those floors against the input P1dB (the strongest single echo that keeps the
+gain within 1 dB) and against the model's IIP3 (the strongest pair of equal echoes whose
+third-order products stay at the band's floor, (floor + 2 IIP3) / 3). The spurious-free range
+is 2/3 (IIP3 - floor), on the band's floor. NF and P1dB are those of the tables under
+Performance and Low-gain state, and the IIP3 that of the Model section.
 
-=================  ===========  =========  ===========  ==========  =============  ================
-Corner             Noise floor  P1dB       Range to     IIP3        Spurious-free  Largest echo
-                   (dBm)        (dBm)      P1dB (dB)    (dBm)       range (dB)     pair (dBm each)
-=================  ===========  =========  ===========  ==========  =============  ================
-typical            -120.8       -15.3      105.5        -6.0        76.6           -44.2
-slow_cold          -121.0       -14.9      106.1        -5.6        77.0           -44.1
-slow_hot           -119.7       -13.8      105.9        -4.4        76.8           -42.8
-fast_cold          -121.7       -16.4      105.3        -6.9        76.5           -45.2
-skew_under_cold    -121.2       -14.9      106.4        -5.4        77.2           -44.0
-skew_under_hot     -119.9       -13.9      106.1        -4.4        77.0           -42.9
-skew_over_cold     -121.5       -17.0      104.5        -7.4        76.1           -45.4
-skew_over_hot      -120.3       -15.4      104.9        -5.9        76.2           -44.1
-=================  ===========  =========  ===========  ==========  =============  ================
+High-gain state:
 
-The spurious-free range is 2/3 (IIP3 - floor). Over every corner the amplifier takes a single
-wall echo up to -17.0 dBm and two equal echoes up to -45.4 dBm each with their ghosts below the
-noise. In the low-gain state a single echo may reach -4.0 dBm at every corner. A wider IF bandwidth raises the floor by 10 dB a decade and narrows both ranges by as
-much (the spurious-free range by two thirds of it).
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
+Corner             NF      Floor in    Floor in    P1dB       P1dB over   IIP3        Spurious-free  Largest echo
+                   (dB)    1 kHz bin   100 kHz     (dBm)      bin floor   (dBm)       range (dB)     pair (dBm each)
+                           (dBm)       (dBm)                  (dB)
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
+typical            3.19    -140.8      -120.8      -15.29     125.5       -5.96       76.6           -44.2
+slow_cold          2.95    -141.1      -121.0      -14.93     126.1       -5.59       77.0           -44.1
+slow_hot           4.35    -139.7      -119.7      -13.76     125.9       -4.43       76.8           -42.8
+fast_cold          2.27    -141.7      -121.7      -16.44     125.3       -6.94       76.5           -45.2
+skew_under_cold    2.77    -141.2      -121.2      -14.85     126.4       -5.43       77.2           -44.0
+skew_under_hot     4.08    -139.9      -119.9      -13.86     126.1       -4.43       77.0           -42.9
+skew_over_cold     2.49    -141.5      -121.5      -17.03     124.5       -7.41       76.1           -45.4
+skew_over_hot      3.69    -140.3      -120.3      -15.39     124.9       -5.94       76.2           -44.1
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
 
-A single echo from the tank wall may reach the input P1dB before the gain drops by 1 dB. Two
-strong echoes (the wall and a fixture, say) at equal power P give third-order products at
-3 P - 2 IIP3. These fall at 2 f1 - f2 and 2 f2 - f1, which after mixing are ghost targets at
-ranges 2 R1 - R2 and 2 R2 - R1, so the spurious-free range sets the largest pair of echoes
-whose ghosts stay below the noise floor.
+Low-gain state:
+
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
+Corner             NF      Floor in    Floor in    P1dB       P1dB over   IIP3        Spurious-free  Largest echo
+                   (dB)    1 kHz bin   100 kHz     (dBm)      bin floor   (dBm)       range (dB)     pair (dBm each)
+                           (dBm)       (dBm)                  (dB)
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
+typical            11.87   -132.1      -112.1      -3.73      128.4       5.72        78.6           -33.6
+slow_cold          11.32   -132.7      -112.7      -3.29      129.4       6.07        79.2           -33.5
+slow_hot           12.81   -131.2      -111.2      -3.78      127.4       5.58        77.8           -33.3
+fast_cold          10.41   -133.6      -113.6      -4.00      129.6       5.70        79.5           -34.1
+skew_under_cold    10.91   -133.1      -113.1      -3.34      129.8       6.05        79.4           -33.7
+skew_under_hot     12.48   -131.5      -111.5      -3.79      127.7       5.56        78.1           -33.5
+skew_over_cold     11.04   -133.0      -113.0      -3.83      129.1       5.86        79.2           -33.7
+skew_over_hot      12.59   -131.4      -111.4      -3.70      127.7       5.87        78.2           -33.2
+=================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
+
+The low-gain state gives up 8.1 to 8.9 dB of floor and gains 10.0 to 13.2 dB of P1dB and 10.0
+to 13.3 dB of IIP3. Each state spans 124.5 to 129.8 dB from the bin's floor to P1dB, and the
+low-gain span sits 10 to 13 dB higher. Two strong echoes (the wall and a fixture, say) at equal power
+P give third-order products at 3 P - 2 IIP3. These fall at 2 f1 - f2 and 2 f2 - f1, which after
+mixing are ghost targets at ranges 2 R1 - R2 and 2 R2 - R1, so the spurious-free range sets the
+largest pair of echoes whose ghosts stay below the noise. A wider IF bandwidth raises the band's
+floor by 10 dB a decade and narrows the spurious-free range by two thirds of that.
+
+Near range and the switch between states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strongest echo comes from a flat reflector, such as the product surface or a metal wall
+square to the beam. For the budget we take the 20 dBm EIRP that the 24.0 to 24.25 GHz band
+allows, a receive antenna of 20 dBi, and a plane larger than the beam with a reflection
+coefficient of 1. The plane returns the wave as an image source at twice the range R, so the
+echo at the amplifier's input is
+
+    Pr = EIRP + G + 20 log10(lambda / (4 pi 2 R)) = -20.1 dBm - 20 log10(2 R / 1 m),
+
+with lambda = 12.4 mm. That is -26.1 dBm at 1 m, -46.1 dBm at 10 m and -61.7 dBm at 60 m. A
+product of lower permittivity (oil, say) reflects 10 to 20 dB less, which moves each range below
+by a factor of 3 to 10 toward the antenna.
+
+=====================================================  ============  ==========
+Echo                                                   Power (dBm)   Range (m)
+=====================================================  ============  ==========
+High-gain P1dB limit of the specification              -23.0         0.70
+High-gain P1dB, worst corner (skew_over_cold)          -17.0         0.35
+Low-gain P1dB row of the project                       -8.0          0.12
+Low-gain P1dB, worst corner (fast_cold)                -4.0          0.08
+=====================================================  ============  ==========
+
+The controller should therefore switch to the low-gain state when the strongest echo of a chirp
+exceeds -23 dBm at the input (a metal plane closer than about 0.7 m), and back to the high-gain
+state when it falls below -26 dBm (about 1 m), so that a surface moving near the threshold does
+not toggle the state from chirp to chirp. The high-gain state then keeps at least 6 dB from its
+worst-corner P1dB, and the low-gain state holds a metal plane down to 8 cm from the antenna,
+inside the antenna's own ringing zone. At 60 m the echo still lies about 70 dB above the
+low-gain floor in its bin, so a switch made on a false near echo loses no far target.
 
 Plots
 -----
