@@ -7,9 +7,9 @@ CONFIG := signoff/remneut.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := remneut_pair remneut_feed remneut_mirror remneut_match_in remneut_match_out remneut_step_base remneut_step_port
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic
+BENCHES := sparam noise function cmloop compression biasloop model gainstep modechange logic flow
 
-.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth cosim clean
+.PHONY: all schematics netlist gds figures typical test rules check powerup crossings loopprobe touchstone mismatch compression-corners compression-record cmloop-peak plots iip3 synth flow cosim clean
 
 all: typical
 
@@ -47,12 +47,28 @@ build/rtl/remneut_gain_ctrl.v: rtl/remneut_gain_ctrl.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp SYNTH_DIR=$(@D) yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
 
-# The modechange bench runs the netlist in Icarus through d_cosim. The kit's cell models carry
-# zero delays, and their specify blocks only draw Icarus's "sorry" notes, which are dropped.
+# PLACE AND ROUTE
+# The kit's stock OpenROAD flow builds the logic from its RTL into build/flow.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/remneut_gain_ctrl/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
+flow: $(FLOW_NETLIST)
+
+FLOW_SOURCES := flow/config.mk flow/remneut_gain_ctrl.sdc flow/run.tcl flow/timing.tcl flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+$(FLOW_NETLIST): rtl/remneut_gain_ctrl.sv $(FLOW_SOURCES)
+	tclsh flow/run.tcl build/flow
+
+# The modechange bench runs the flow's routed netlist in Icarus through d_cosim. OpenROAD
+# writes it without a timescale, and Icarus would give it 1 s, so one is put in front. The kit's
+# cell models carry zero delays, and their specify blocks only draw Icarus's "sorry" notes,
+# which are dropped.
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 cosim: build/rtl/remneut_gain_ctrl_cosim.vvp
 
-build/rtl/remneut_gain_ctrl_cosim.vvp: build/rtl/remneut_gain_ctrl.v benches/modechange_cosim.v
+build/rtl/remneut_gain_ctrl_routed.v: $(FLOW_NETLIST)
+	@mkdir -p $(@D)
+	{ echo '`timescale 1ns / 1ps'; cat $<; } > $@
+
+build/rtl/remneut_gain_ctrl_cosim.vvp: build/rtl/remneut_gain_ctrl_routed.v benches/modechange_cosim.v
 	set -o pipefail; iverilog -g2012 -gno-specify -s remneut_gain_ctrl_cosim -o $@ benches/modechange_cosim.v $< \
 	  -l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v 2>&1 \
 	  | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
@@ -67,7 +83,7 @@ $(LAYOUTS:%=doc/figures/%.png): doc/figures/%.png: layout/plot.py build/gds/%.gd
 # One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
 # a shared or small machine.
 TYPICAL_JOBS ?= $(words $(BENCHES))
-typical: netlist gds synth cosim
+typical: netlist gds synth flow cosim
 	@mkdir -p build/typical
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(TYPICAL_JOBS) > build/typical/benches.txt 2>&1 || status=1; \
@@ -79,7 +95,7 @@ typical: netlist gds synth cosim
 	@echo "  transistor rows: remneut_core (pair, feed, mirror, base step branch) and remneut_step_port extracted,"
 	@echo "    the matching networks and their coils in schematic"
 	@echo "  model rows: the real-number model in Icarus, set from those transistors at the corner"
-	@echo "  logic rows: the RTL and its testbenches in Icarus; modechange runs the synthesised netlist"
+	@echo "  logic rows: the RTL and its testbenches in Icarus, and the routed netlist beside them; modechange runs the routed netlist"
 	@echo; grep '^row ' build/typical/benches.txt | sort -u
 
 # UNIT TESTS
@@ -94,7 +110,7 @@ rules: gds
 	done; exit $$status
 
 # SIGN-OFF
-check: test netlist gds rules synth cosim
+check: test netlist gds rules synth flow cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
