@@ -105,6 +105,24 @@ proc logicbench::synthesise {folder} {
     return $netlist
 }
 
+# The flow's routed netlist, copied into folder behind a timescale, because OpenROAD writes
+# none and the testbench's own would otherwise carry over to it.
+proc logicbench::routedNetlist {source folder} {
+    variable top
+    if {![file isfile $source]} {
+        rfpost::fail "routed netlist $source not found: run make flow"
+    }
+    set body [join [rfpost::readLines $source] \n]
+    if {![regexp -line "^module $top \\(" $body]} {
+        rfpost::fail "[file tail $source] holds no module $top"
+    }
+    set netlist [file join $folder ${top}_routed.v]
+    set channel [open $netlist w]
+    puts -nonewline $channel "`timescale 1ns / 1ps\n$body"
+    close $channel
+    return $netlist
+}
+
 # Cell count and area from the stat report of the synthesis.
 proc logicbench::cellReport {path} {
     set text [join [rfpost::readLines $path] \n]
@@ -138,32 +156,49 @@ rfpost::run logic {
     set netlist [logicbench::synthesise $folder]
     lassign [logicbench::cellReport [file join $folder $logicbench::top.cells.txt]] cells area
 
-    # SELF-CHECKING TESTBENCH
-    set log [logicbench::simulate $folder selfcheck remneut_gain_ctrl_tb \
-        [list [file join $rtl remneut_gain_ctrl_tb.sv] $design [file join $logicbench::root model remneut.sv]] \
-        [dict create READY_CYCLES $readyCycles SEED $logicbench::seed CHIRPS $logicbench::chirps]]
+    # SELF-CHECKING TESTBENCH, RTL AND ROUTED NETLIST
+    set routed [logicbench::routedNetlist [file join $logicbench::root build flow results ihp-sg13g2 \
+        $logicbench::top base 6_final.v] $folder]
+    set cellFiles [list [file join $cellModels sg13g2_stdcell.v] [file join $cellModels sg13g2_udp.v]]
+    set selfBench [file join $rtl remneut_gain_ctrl_tb.sv]
+    set model [file join $logicbench::root model remneut.sv]
+    set selfParameters [dict create READY_CYCLES $readyCycles SEED $logicbench::seed CHIRPS $logicbench::chirps]
+    set log [logicbench::simulate $folder selfcheck remneut_gain_ctrl_tb [list $selfBench $design $model] \
+        $selfParameters]
     set selfCheck [logicbench::selfCheckCounts $log]
+    set log [logicbench::simulate $folder selfcheck_routed remneut_gain_ctrl_tb \
+        [list $selfBench $routed $model {*}$cellFiles] $selfParameters]
+    set selfRouted [logicbench::selfCheckCounts $log]
 
-    # RESET TEST, RTL AND GATES
+    # RESET TEST, RTL, GATES AND ROUTED NETLIST
     set resetBench [file join $rtl remneut_gain_ctrl_reset_tb.sv]
+    set resetParameters [dict create READY_CYCLES $readyCycles]
     set log [logicbench::simulate $folder reset_rtl remneut_gain_ctrl_reset_tb [list $resetBench $design] \
-        [dict create READY_CYCLES $readyCycles]]
+        $resetParameters]
     set resetRtl [logicbench::resetCounts $log $readyCycles]
     set log [logicbench::simulate $folder reset_gates remneut_gain_ctrl_reset_tb \
-        [list $resetBench $netlist [file join $cellModels sg13g2_stdcell.v] [file join $cellModels sg13g2_udp.v]] \
-        [dict create READY_CYCLES $readyCycles]]
+        [list $resetBench $netlist {*}$cellFiles] $resetParameters]
     set resetGates [logicbench::resetCounts $log $readyCycles]
+    set log [logicbench::simulate $folder reset_routed remneut_gain_ctrl_reset_tb \
+        [list $resetBench $routed {*}$cellFiles] $resetParameters]
+    set resetRouted [logicbench::resetCounts $log $readyCycles]
 
     # FIGURES
     # failures holds the reset test's wrong values too, so that no failed check goes unread.
-    foreach {label counts} [list selfcheck $selfCheck reset_rtl $resetRtl reset_gates $resetGates] {
+    set runs [list selfcheck $selfCheck selfcheck_routed $selfRouted reset_rtl $resetRtl \
+        reset_gates $resetGates reset_routed $resetRouted]
+    set totals [dict create failures 0 unknown 0 checks 0]
+    foreach {label counts} $runs {
         rfpost::note "$label: $counts"
+        foreach name {failures unknown checks} {
+            if {[dict exists $counts $name]} {
+                dict incr totals $name [dict get $counts $name]
+            }
+        }
     }
-    rfpost::figure failures [expr {[dict get $selfCheck failures] + [dict get $resetRtl failures] \
-        + [dict get $resetGates failures]}]
-    rfpost::figure unknown_outputs [expr {[dict get $resetRtl unknown] + [dict get $resetGates unknown]}]
-    rfpost::figure checks [expr {[dict get $selfCheck checks] + [dict get $resetRtl checks] \
-        + [dict get $resetGates checks]}]
+    rfpost::figure failures [dict get $totals failures]
+    rfpost::figure unknown_outputs [dict get $totals unknown]
+    rfpost::figure checks [dict get $totals checks]
     rfpost::figure cells $cells
     rfpost::figure area_um2 $area
 }

@@ -41,7 +41,9 @@ module remneut_gain_ctrl_tb #(
     real  outp;
     real  outn;
 
-    remneut_gain_ctrl #(.READY_CYCLES(READY_CYCLES)) dut (
+    // The routed netlist has no parameters, so the logic keeps its own default in both views.
+    // The checks hold it to READY_CYCLES, the default that the bench read from the RTL.
+    remneut_gain_ctrl dut (
         .clk(clk), .rst_n(rst_n), .lowgain_req(lowgain_req), .chirp_active(chirp_active),
         .lowgain(lowgain), .ready(ready)
     );
