@@ -63,8 +63,10 @@ Creq lowgain_req vssd 200f
 Cchirp chirp_active vssd 200f
 
 * GAIN CONTROL LOGIC
-* The bridges switch at vdd/2 with no unknown band: a clock passing through x would clock the
-* kit's flip-flop models twice. Every bridge delay is set, because XSPICE defaults to 1 ns.
+* The image holds the netlist that the kit's OpenROAD flow routed (make cosim), with the kit's
+* cell models at zero delay. The bridges switch at vdd/2 with no unknown band: a clock passing
+* through x would clock the kit's flip-flop models twice. Every bridge delay is set, because
+* XSPICE defaults to 1 ns.
 Ainputs [clk rst_n lowgain_req chirp_active] [dclk drst dreq dchirp] input_bridge
 .model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 Alogic [dclk drst dreq dchirp] [dlowgain dready] gain_ctrl

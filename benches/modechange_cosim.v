@@ -1,4 +1,4 @@
-// Gate-level gain control as the single root that the modechange bench runs under d_cosim.
+// Routed gain control netlist as the single root that the modechange bench runs under d_cosim.
 `timescale 1ns / 1ps
 
 module remneut_gain_ctrl_cosim (

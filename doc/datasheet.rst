@@ -201,7 +201,11 @@ synchronised request first differs from the state, one edge before the state can
 rises exactly READY_CYCLES (8) clk periods after the last change. Reset is asserted
 asynchronously and released through a two-flop synchroniser, and it sets the low-gain state
 with ready low. Synthesised to the kit's standard cells at the typical Liberty, the block is 34
-cells (12 sg13g2_dfrbpq_1) and 798 um2.
+cells (12 sg13g2_dfrbpq_1) and 798 um2. Placed and routed by the kit's stock OpenROAD flow it is
+43 cells and 889 um2 (with the clock tree and the port buffers) in a die of 130.56 by 132.30 um,
+which the stock power grid's rings set. At a 100 MHz clock with the 5 percent derate the worst
+setup slack is 1.631 ns at the slow Liberty corner and 1.849 ns at the fast one, and the worst
+hold slack 0.241 and 0.073 ns, with no routing or design-rule violation.
 
 The controller's sequencer raises chirp_active at least three clk periods before a ramp starts,
 holds it high until the ramp ends, and starts a ramp only while ready is high. A ramp that
@@ -209,7 +213,7 @@ finds ready low is given up and chirp_active lowered, because a pending change w
 chirp_active to fall. The latest state change after chirp_active rises comes on the second
 clock edge after the first edge that samples it high, inside the three periods.
 
-The modechange bench runs the whole amplifier with the synthesised netlist in Icarus through
+The modechange bench runs the whole amplifier with the routed netlist in Icarus through
 d_cosim and the kit's sg13g2_buf_4 in transistors at vddd driving lowgain. vddd and vssd each
 return through 1 ohm and 1 nH, with 1 pF between them, and the controller's inputs come through
 50 ohm onto 200 fF with 150 ps edges at 100 MHz. A -40 dBm tone runs around each change. Settle
@@ -218,7 +222,8 @@ within 0.5 dB of its final amplitude, and the margin is ready's rise less that t
 of the two changes. The ring is the 10 to 30 GHz common-mode content of the bases and the
 collectors at ready's rise, against its peak after the edge and in uV. Ipair is the change of
 the pair current from before the change to ready's rise (vbias moved by less than 0.00005
-percent at every corner). Same sign-off run:
+percent at every corner). Same sign-off run, which ran the Yosys netlist (the routed netlist
+gave the same figures at typical):
 
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 Corner              High (dB)  Low (dB)  Step (dB)  Settle (ns)  Margin (ns)  Ring (dB)  Ring (uV)  Ipair (%)

@@ -723,3 +723,28 @@ fault still reruns the model bench at eight corners one after another, and that 
 of the faults' time. The clean-clone CI run of 9bd33af took 22 minutes on 8 cores (the table
 533 s, the faults 708 s), against 42 minutes for the first run on the drawn branches and a
 target of 20.
+
+Gain control logic through the stock OpenROAD flow
+--------------------------------------------------
+
+The first run sized the core by utilisation (30 percent, about 51 um a side), and the stock
+power grid stopped the floorplan with PDN-0185: its TopMetal1 straps (offset 13.6 um) and
+rings did not fit. The core is now set at 80.64 by 79.38 um (168 sites by 21 rows), and the
+cells fill 14 percent of it.
+
+With 17 um between core and die, the outer ring ended 0.8 um from the die edge. The detailed
+router met a Metal3 spacing between clk at its pin and a VDD via stack where a row's Metal1
+rail joins the ring, and it ran past 60 stubborn-tile iterations of about 30 s each without
+clearing it (2 violations). A margin of about 25 um leaves 8 um outside the ring, and the router
+now ends with no violation after four iterations, in 5 s.
+
+OpenROAD crashed with a segmentation fault in sta::max_fanout_violation_count in flow/timing.tcl,
+whichever of Liberty and database was read first. The flow's own finish report calls the same
+count without a crash, after report_check_types. flow/timing.tcl now runs report_check_types
+first and keeps its list in the record part of its report.
+
+The flow takes about 60 s of wall time and 70 s of CPU time with two threads. About 30 s of
+that is OpenROAD, KLayout and Yosys; the rest is the flow's own make and Python steps around
+each stage. The worst setup slack at either corner is the 2 ns bound on the asynchronous
+inputs, and the worst hold slack the 73 ps between the two stages of the chirp synchroniser at
+the fast corner, where HOLD_SLACK_MARGIN is 50 ps.

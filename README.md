@@ -119,8 +119,8 @@ on.
 | Noise figure, stretch | at most 4.5 dB | 4.35 dB | slow_hot | | | |
 | Model IIP3, stretch | at least -10 dBm | -5.96 dBm | typical | | | |
 
-The mode change runs the whole circuit with the synthesised gain control logic acting (the
-modechange bench, same run), and the logic's own benches run in Icarus:
+The mode change runs the whole circuit with the gain control logic acting (the modechange
+bench, same run), and the logic's own benches run in Icarus:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -135,9 +135,8 @@ modechange bench, same run), and the logic's own benches run in Icarus:
 Every row is met, in both states and at every corner. The common-mode ring row was added after
 that run, on a figure that the run printed. The clean-clone CI run of the final commit of this
 design (9bd33af, with the solver option and the shorter settle of the compression deck) gave
-every figure of the table within 0.1 percent and the ring row at -17.90 dB. The rows on the logic's routing
-and slack stand open in signoff/pending, because the logic has not been through the kit's
-OpenROAD flow yet, so `signoff run signoff/remneut.toml` ends in SIGNOFF OPEN. The datasheet,
+every figure of the table within 0.1 percent and the ring row at -17.90 dB. That run was made
+with the Yosys netlist in modechange. The datasheet,
 doc/datasheet.rst, gives every figure at every corner in both states (the model and the dynamic
 range in the high-gain state), the operating point with what the bench reference delivers, the
 mismatch conversion, the model's parameters and the dynamic-range budget, with the plots.
@@ -190,7 +189,7 @@ The gainstep bench takes the step and the low-gain noise figure in one deck. The
 compression and cmloop decks run again with `at = {lowgain = 1}`. The low-gain compression
 sweep starts at -20 dBm and reaches 0 dBm.
 
-The modechange bench runs the gate-level netlist of remneut_gain_ctrl in Icarus through
+The modechange bench runs the routed netlist of remneut_gain_ctrl in Icarus through
 ngspice's d_cosim, with the kit's sg13g2_buf_4 in transistors at vddd driving lowgain. vddd and
 vssd each return to vdd and ground through 1 ohm and 1 nH, and clk (100 MHz), rst_n,
 lowgain_req and chirp_active each come through 50 ohm onto a 200 fF pad with 150 ps edges. After
@@ -202,13 +201,33 @@ ready's margin over it, the 10 to 30 GHz common-mode ring of bases and collector
 against its peak, the pair current and vbias after the change against before, and the peak of
 the pair current after the gate edge.
 
+The kit's stock OpenROAD flow places and routes remneut_gain_ctrl from its RTL (flow/run.tcl,
+with ORFS's own Yosys synthesis through read_slang). It repairs at the slow and the fast
+Liberty corner, and the SDC holds the 5 percent derate. After the flow, flow/timing.tcl loads
+one corner at a time with the flow's SPEF and reports OpenROAD's worst slacks and design-rule
+violators. The flow bench prints them with the detailed router's final count. Its run at
+typical (`signoff sim signoff/remneut.toml flow --corner typical`) gave:
+
+| Figure | Value |
+|---|---|
+| Violations (router, antenna, slew, capacitance, fanout) | 0 |
+| Setup slack, slow and fast | 1.631 and 1.849 ns |
+| Hold slack, slow and fast | 0.241 and 0.073 ns |
+| Cells, fill aside | 43 (12 sg13g2_dfrbpq_1) |
+| Cell area | 889 um2, in a 130.56 by 132.30 um die |
+
+The flow's routed netlist replaces Yosys's in the modechange image, and the logic bench runs
+its testbench and reset test on it beside the RTL. modechange at typical gave the same figures
+with either netlist.
+
 ## Use
 
     make          # netlists, then the main benches side by side at the typical corner and the results table
     make check    # unit tests, then signoff run on each configuration in signoff/
     make gds      # build/gds/remneut_core.gds and remneut_step_port.gds from their layout scripts
     make synth    # build/rtl/remneut_gain_ctrl.v, the gate-level netlist of the logic (Yosys, read_slang)
-    make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, that netlist compiled for d_cosim in modechange
+    make flow     # build/flow, the logic placed and routed by the kit's stock OpenROAD flow
+    make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, the routed netlist compiled for d_cosim in modechange
     make rules    # our own LU.b and wide-metal spacing checks on both GDS files
     make figures  # the layout pictures of both drawn cells, then make plots
 
@@ -289,10 +308,7 @@ signoff/pending holds:
   spacing rules where both lines are wide, and its LU.b flags an N+ shape only when all of it
   lies beyond 20 um. layout/rules.py measures both rules as the specification words them, and
   `make check` runs it on both drawn cells.
-- The five locked rows on the logic's routing and slack (logic_routed, logic_setup_slow,
-  logic_hold_slow, logic_setup_fast, logic_hold_fast). The logic has not been through the kit's
-  stock OpenROAD flow, and no flow bench exists yet.
-- Parts not built yet: the OpenROAD flow with its netlist in modechange, the model bench split
+- Parts not built yet: the model bench split
   by state with its agreement in each, LEF abstracts of the drawn cells and the datasheet in both
   states.
 
@@ -316,6 +332,8 @@ network.
   testbenches and, through ngspice's d_cosim, the mode-change bench.
 - Yosys 0.69 with read_slang built in, for the synthesis of the gain control logic to the kit's
   standard cells.
+- OpenROAD and the stock OpenROAD flow (ORFS) under FLOW_HOME (/opt/orfs/flow), which places and
+  routes the logic, with KLayout for its GDS.
 - Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
   checks for the rest.
 - gnuplot with the pngcairo terminal (Debian's gnuplot-nox) for `make plots` only, which CI
@@ -331,6 +349,7 @@ network.
 | benches/ | ngspice decks, the bench reference, the Tcl post scripts and their library (post_*.tcl, one file a family of measurements) |
 | model/ | remneut.sv (the real-number model in two states), its testbench, the fit, the model bench, the IIP3 sweep |
 | rtl/ | remneut_gain_ctrl.sv, its self-checking and reset testbenches, the logic bench, the synthesis script |
+| flow/ | the ORFS configuration of the logic, its SDC and hooks, the script that runs the flow, the timing script for one corner, the flow bench |
 | signoff/ | remneut.toml, the locked remneut.limits.toml, remneut_core.toml, remneut_step_port.toml, pending |
 | tests/ | tcltest unit tests, the rule-check tests; cases/ holds their own inputs, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, figures/ with the script that writes the plots |
