@@ -73,11 +73,16 @@ build/rtl/remneut_gain_ctrl_cosim.vvp: build/rtl/remneut_gain_ctrl_routed.v benc
 	  -l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v 2>&1 \
 	  | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 
-figures: $(LAYOUTS:%=doc/figures/%.png) plots
+figures: $(LAYOUTS:%=doc/figures/%.png) doc/figures/remneut_gain_ctrl.png plots
 
 $(LAYOUTS:%=doc/figures/%.png): doc/figures/%.png: layout/plot.py build/gds/%.gds
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd input=build/gds/$*.gds -rd output=$@
+
+# The flow writes its GDS beside the netlist, in the same run.
+doc/figures/remneut_gain_ctrl.png: layout/plot.py $(FLOW_NETLIST)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd input=$(FLOW_RESULTS)/6_final.gds -rd output=$@
 
 # TYPICAL CORNER
 # One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
