@@ -229,7 +229,7 @@ with either netlist.
     make flow     # build/flow, the logic placed and routed by the kit's stock OpenROAD flow
     make cosim    # build/rtl/remneut_gain_ctrl_cosim.vvp, the routed netlist compiled for d_cosim in modechange
     make rules    # our own LU.b and wide-metal spacing checks on both GDS files
-    make figures  # the layout pictures of both drawn cells, then make plots
+    make figures  # the layout pictures of both drawn cells and of the routed logic, then make plots
 
 `make` runs every bench in BENCHES through one `signoff sim` call, as many at a time as there
 are benches. `make TYPICAL_JOBS=2` holds it to two simulations at once.
