@@ -20,11 +20,13 @@ Rloadn rfoutn 0 50
 
 .save v(vdd) i(vdd) i(vref) v(iref)
 
+* The bias loop is slowest at slow_cold, where the pair is still 2 percent short 30 ns after the
+* ramp, so the window sits 130 ns after it.
 .control
-tran 1p 60n
-meas tran idd_amp avg i(vdd) from=50n to=60n
-meas tran iref_a avg i(vref) from=50n to=60n
-meas tran vbias avg v(iref) from=50n to=60n
+tran 1p 160n
+meas tran idd_amp avg i(vdd) from=150n to=160n
+meas tran iref_a avg i(vref) from=150n to=160n
+meas tran vbias avg v(iref) from=150n to=160n
 let pair_ratio = -idd_amp/2/iref_a
 print pair_ratio
 .endc

@@ -191,8 +191,8 @@ At -31.5 dB at worst it lies 13 dB below what the pair's own mismatch gives in t
 state, and it only feeds the common-mode loop a signal without changing the loop's gain, which
 cmloop takes with both ends of each branch on one node.
 
-Mode change
------------
+Gain control logic
+------------------
 
 remneut_gain_ctrl (rtl/remneut_gain_ctrl.sv) synchronises lowgain_req and chirp_active with two
 flip-flops each. The state (the lowgain output, one flip-flop) takes the synchronised request
@@ -200,18 +200,54 @@ only while the synchronised chirp_active is low. ready falls on the clock edge a
 synchronised request first differs from the state, one edge before the state can change, and
 rises exactly READY_CYCLES (8) clk periods after the last change. Reset is asserted
 asynchronously and released through a two-flop synchroniser, and it sets the low-gain state
-with ready low. Synthesised to the kit's standard cells at the typical Liberty, the block is 34
-cells (12 sg13g2_dfrbpq_1) and 798 um2. Placed and routed by the kit's stock OpenROAD flow it is
-43 cells and 889 um2 (with the clock tree and the port buffers) in a die of 130.56 by 132.30 um,
-which the stock power grid's rings set. At a 100 MHz clock with the 5 percent derate the worst
-setup slack is 1.631 ns at the slow Liberty corner and 1.849 ns at the fast one, and the worst
-hold slack 0.241 and 0.073 ns, with no routing or design-rule violation.
+with ready low, because a strong near echo cannot overload that state.
 
-The controller's sequencer raises chirp_active at least three clk periods before a ramp starts,
-holds it high until the ramp ends, and starts a ramp only while ready is high. A ramp that
-finds ready low is given up and chirp_active lowered, because a pending change waits for
-chirp_active to fall. The latest state change after chirp_active rises comes on the second
-clock edge after the first edge that samples it high, inside the three periods.
+==============  =========  =============================================================
+Port            Direction  Function
+==============  =========  =============================================================
+clk             in         the radar controller's clock, up to 100 MHz
+rst_n           in         reset, active low, asynchronous assertion
+lowgain_req     in         requested state from the controller's register, asynchronous
+chirp_active    in         high while the sequencer runs a chirp, asynchronous
+lowgain         out        gain state to the step branches' gate buffer, high for low gain
+ready           out        high when the amplifier has settled in the current state
+vddd, vssd      supply     the logic's own supply and ground
+==============  =========  =============================================================
+
+The sequencer must follow one interface rule. It raises chirp_active at least three clk periods
+before a ramp starts, holds it high until the ramp ends, and starts a ramp only while ready is
+high. A ramp that finds ready low is given up and chirp_active lowered, because a pending change
+waits for chirp_active to fall. The latest state change after chirp_active rises comes on the
+second clock edge after the first edge that samples it high, inside the three periods.
+
+The block is placed and routed by the kit's stock OpenROAD flow (flow/, ``make flow``) with its
+slow and fast Liberty corners, a 100 MHz clock and a 5 percent derate on every delay. The three
+asynchronous inputs are held to 2 ns into their first stage with no hold check, lowgain to
+5 ns, and ready leaves 3 ns before the controller's next edge. Synthesised by Yosys at the
+typical Liberty alone (the logic bench), the block is 34 cells (12 sg13g2_dfrbpq_1) and 798 um2.
+The flow's own synthesis, the clock tree and the port buffers give 43 cells and 889 um2 in a die
+of 130.56 by 132.30 um, which the stock power grid's rings set. The flow bench reads OpenROAD's
+reports with one Liberty corner loaded at a time and the routed parasitics:
+
+==================================  ==========  ==========  ==========
+Figure                              Limit       slow        fast
+==================================  ==========  ==========  ==========
+Worst setup slack (ns)              at least 0  1.631       1.849
+Worst hold slack (ns)               at least 0  0.241       0.073
+Routing and design-rule violations  0           0
+==================================  ==========  ==========  ==========
+
+The slow corner is 1.08 V and 125 C, the fast one 1.32 V and -40 C. The violations count the
+detailed router's, the antenna checker's and the slew, capacitance and fanout violators at
+both corners. The worst setup path is the 2 ns bound on rst_n, and the worst hold path the
+second stage of the chirp_active synchroniser at the fast corner. The routed netlist
+(6_final.v) runs the logic testbench and the reset test beside the RTL, and it is the netlist
+that the modechange bench runs.
+
+.. image:: figures/remneut_gain_ctrl.png
+
+Mode change
+-----------
 
 The modechange bench runs the whole amplifier with the routed netlist in Icarus through
 d_cosim and the kit's sg13g2_buf_4 in transistors at vddd driving lowgain. vddd and vssd each

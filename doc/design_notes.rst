@@ -790,3 +790,33 @@ that is OpenROAD, KLayout and Yosys; the rest is the flow's own make and Python 
 each stage. The worst setup slack at either corner is the 2 ns bound on the asynchronous
 inputs, and the worst hold slack the 73 ps between the two stages of the chirp synchroniser at
 the fast corner, where HOLD_SLACK_MARGIN is 50 ps.
+
+signoff runs the flow bench at every corner. The flow and logic benches say ``no_corners``, but
+a scratch configuration with two corners and a no_corners command showed ``signoff run``
+calling the command once for each corner. In remneut.toml the flow therefore runs eight times in
+each sign-off, side by side with the transistor benches, so flow/run.tcl gives the stock flow
+one thread a run. ``make -j 4 check`` first stopped in the flow with "No rule to make target
+2_1_floorplan.sdc", because the stock flow's make inherited the calling make's jobs and ran its
+stages out of order. flow/run.tcl clears MAKEFLAGS for the stock flow.
+
+Records on the final design
+---------------------------
+
+The records outside CI were run again on 22acc73, whose circuits and drawn geometry are those
+of this step (the step adds a prBoundary marker to both GDS files and changes no device or
+wire):
+
+- ``make crossings`` gave every figure of the crossings table above to the printed digits, and
+  every row held at both crossings.
+- ``make loopprobe`` gave the loop gain, unity-gain frequency and margin of the loop table above
+  at every corner to the printed digits (97.6 to 136.3 degrees).
+- ``make powerup`` reached the operating point at typical and at slow_cold with no stall. 30 to
+  40 ns after the ramp the pair current per side was 7.84 and 7.68 times the delivered iref
+  (0.902 and 0.836 mA), against 7.87 and 7.84 in the function bench. The same deck run to
+  160 ns read 7.87 and 7.84 from 130 to 140 ns after the ramp, so the pair was still settling at
+  slow_cold, where the bias loop is slowest. The power-up deck now reads that later window.
+
+The noise figure over frequency comes from a deck of its own (benches/nfsweep.spice), the noise
+bench's formula on 65 points from 20 to 28 GHz. At 24.125 GHz it printed the noise bench's
+figure to five digits at typical and slow_cold in both states (3.1899 and 11.867 dB at typical),
+so the plots and the rows come from the same calculation.

@@ -10,7 +10,8 @@ sweeps there from ``signoff sim`` runs at single corners.
 Rows L1 to L7 come from the review of the drawn core; their figures are from the extracted core
 unless they say schematic. Rows M1 to M7 come from the review of the low-gain mode and its
 logic. Their figures are from ``signoff sim`` runs with the extracted core and the step branches
-and networks in schematic.
+and networks in schematic. Rows N1 to N8 come from the work on the drawn branches, the flow and
+the abstracts, and their figures from the sign-off run or the record that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +220,11 @@ and networks in schematic.
        that says remneut has no logic cell.
      - serious (in part)
      - The logic is judged by the logic command bench, and the locked rows on the flow bench
-       will read OpenROAD's own figures. The lock's no_liberty reason names the logic.
-     - logic_bench and logic_reset; the flow rows stand in signoff/pending until the flow is run.
+       read OpenROAD's own figures: flow/run.tcl runs the kit's stock flow with CORNERS = slow
+       fast and the 5 percent derate in its SDC, and flow/timing.tcl loads one Liberty corner at
+       a time with the routed parasitics. The lock's no_liberty reason names the logic.
+     - logic_bench and logic_reset (RTL and routed netlist), logic_routed (0 violations) and the
+       four slack rows (setup 1.631 and 1.849 ns, hold 0.241 and 0.073 ns at slow and fast).
    * - M5
      - Yosys write_spice writes cell pins in name order with no supplies, so its netlist does
        not fit the kit's cell netlists.
@@ -279,3 +283,27 @@ and networks in schematic.
      - ``make compression-record`` runs 40 ns steps in both states, and the note is rewritten
        from its record.
      - The compression record in doc/design_notes.rst.
+   * - N6
+     - Magic's abstract of the core stopped 0.18 um short of the GDS at the bottom edge, where
+       the gate resistor's pSD and EXTBlock reach past all metal and poly, and signoff's lef
+       check passed it. A block abutted there would overlap the implant.
+     - minor
+     - Both layout scripts draw a prBoundary (189/4) over the top cell's box, which Magic takes
+       as the cell's size. The core's abstract is 136.2 by 96.21 um, the area that LVS gives.
+     - The lef check of remneut_core.toml and remneut_step_port.toml.
+   * - N7
+     - A no_corners command bench runs once for each corner in ``signoff run``, so the flow
+       runs eight times in every sign-off, and two threads a run would oversubscribe the
+       cores beside the transistor benches.
+     - minor
+     - flow/run.tcl gives the stock flow one thread. The flow's inputs build side by side with
+       the tests and layouts (``make -j 4 check``), and the CI time is recorded with the
+       landing.
+     - The clean-clone CI run of the landing, within 25 minutes on 8 cores.
+   * - N8
+     - ``make powerup`` read the pair 30 ns after the ramp, where it was still 2 percent short
+       at slow_cold, so the record understated the current that the circuit reaches.
+     - minor
+     - The power-up deck reads 130 to 140 ns after the ramp, where it matches the function
+       bench at typical and slow_cold.
+     - ``make powerup`` on the final design (doc/design_notes.rst).

@@ -3,7 +3,7 @@
 
 set flowDir [file dirname [file normalize [info script]]]
 set design remneut_gain_ctrl
-set cores 2
+set cores 1   ;# signoff runs the flow bench once a corner, side by side
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh flow/run.tcl FOLDER"
@@ -37,10 +37,11 @@ file delete [file join $work flow.log] [file join $work flow.time]
 # land there and never in FLOW_HOME.
 set arguments [list -f [file join $flowHome Makefile] \
     DESIGN_CONFIG=[file join $flowDir config.mk] WORK_HOME=$work NUM_CORES=$cores]
-# abc hangs under a long TMPDIR.
+# abc hangs under a long TMPDIR. A calling make's jobs are not passed on, because the stock
+# flow's stages miss their own targets when make runs them side by side.
 set here [pwd]
 cd $work
-set status [catch {exec env TMPDIR=/tmp /usr/bin/time -f "%e %U %S" -o flow.time make {*}$arguments \
+set status [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp /usr/bin/time -f "%e %U %S" -o flow.time make {*}$arguments \
     >flow.log 2>@1} message]
 cd $here
 if {$status} {

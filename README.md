@@ -291,21 +291,27 @@ build/records/cmloop_peak.txt, outside CI.
 build/records; it stays outside CI, because npn13G2 self-heating can stall ngspice at zero
 current.
 
-`make touchstone` writes build/touchstone/remneut_CORNER.s4p for every corner of remneut.toml,
+`make touchstone` writes build/touchstone/remneut_CORNER.s4p (high-gain state) and
+remneut_CORNER_lowgain.s4p (low-gain state, lowgain at vdd) for every corner of remneut.toml,
 outside CI. Each is a Touchstone 1.1 file of the four 50 ohm ports rfinp, rfinn, rfoutp and
 rfoutn (ports 1 to 4), from 1 to 60 GHz in steps of 125 MHz, in GHz and real and imaginary
-parts. The touchstone bench reads each file back and prints Sdd21, Sdd12 and Sdd11, which must
-equal the figures of the sparam bench at the same corner.
+parts, and its comment lines name the corner and the gain state. The lowgain pin of
+cells/remneut.sym selects the state, so a receiver schematic takes the file of the state that
+its lowgain net holds. The touchstone bench reads each file back and prints Sdd21, Sdd12 and
+Sdd11, which must equal the figures of the sparam bench at the same corner and state.
 
 `make mismatch` writes build/records/mismatch.txt, the spread of |Sdd12| over 200 samples
 (worst with its seed, mean, sigma and the count above -30 dB), with the run's wall time.
 signoff's own output of the run goes to build/records/mismatch_sim.txt.
 
-`make plots` runs the touchstone bench and the compression bench at every corner (about 10
-minutes at the default JOBS=2) and then doc/figures/datasheet.tcl, which computes the
-mixed-mode curves from the Touchstone files, reads the compression steps from each run's
-post.log and calls gnuplot (Debian's gnuplot-nox) with doc/figures/datasheet.gp. The data for
-gnuplot stays in build/plots.
+`make plots` runs the touchstone and nfsweep benches in both gain states and the compression
+bench as its rows ask (both states) at every corner, about 25 minutes at the default JOBS=2,
+and then doc/figures/datasheet.tcl, which computes the mixed-mode curves from the Touchstone
+files, reads the noise figure from 20 to 28 GHz from each nfsweep run and the compression
+steps from each compression run's post.log, and calls gnuplot (Debian's gnuplot-nox) with
+doc/figures/datasheet.gp. The nfsweep bench (`make nfsweep`) is the noise bench's formula on
+65 points. The data for gnuplot stays in build/plots, and the plots of the low-gain state end
+in _low.
 
 ## Planted faults
 
