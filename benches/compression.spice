@@ -12,15 +12,17 @@ remneut input 1 dB compression from transient power steps at 24.125 GHz
 * gain the same to 0.001 dB, at skew_over_cold and slow_hot in both states.
 .param step=5n
 .param count=21
+.param p_step=1
 .param p_first={lowgain > 0.5 ? -20 : -30}
 .param emf_first={sqrt(0.8 * pow(10, p_first/10))}
 .param t_settle=5n
 .param t_stop={t_settle + count*step}
 .csparam step={step}
 .csparam count={count}
+.csparam p_step={p_step}
 .csparam p_first={p_first}
 .csparam t_settle={t_settle}
-Bemf emf 0 V = u(time - {t_settle}) * {emf_first} * pow(10, floor((time - {t_settle})/{step})/20) * sin(2*pi*24.125e9*(time - {t_settle}))
+Bemf emf 0 V = u(time - {t_settle}) * {emf_first} * pow(10, {p_step}*floor((time - {t_settle})/{step})/20) * sin(2*pi*24.125e9*(time - {t_settle}))
 Esourcep emfp 0 emf 0 0.5
 Esourcen emfn 0 emf 0 -0.5
 Rsourcep emfp rfinp 50
@@ -43,7 +45,7 @@ echo "t0 $&t_settle" >> compression.txt
 echo "step $&step" >> compression.txt
 echo "settle 0.5" >> compression.txt
 echo "p_first $&p_first" >> compression.txt
-echo "p_step 1" >> compression.txt
+echo "p_step $&p_step" >> compression.txt
 echo "count $&count" >> compression.txt
 .endc
 .end

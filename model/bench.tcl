@@ -9,6 +9,9 @@ namespace eval modelbench {
     variable highHz 24.15e9
     variable twoToneDbm -30.0   ;# per tone, at least 11 dB below P1dB at every corner
     variable seed 1
+    # The fit takes 2 dB steps over the compression bench's range, which halves the longest deck
+    # of the bench and of the replica fault's rerun.
+    variable fitSteps {p_step 2 count 11}
 }
 
 # DECKS
@@ -34,10 +37,17 @@ proc modelbench::state {arguments} {
     return $state
 }
 
-proc modelbench::deck {source header netlist folder {state 0}} {
+proc modelbench::deck {source header netlist folder {state 0} {parameters {}}} {
     variable root
     set name [file rootname [file tail $source]]
     set lines [rfpost::readLines $source]
+    dict for {parameter value} $parameters {
+        set found [lsearch -all -regexp $lines "^\\.param $parameter=\\S+\\s*\$"]
+        if {[llength $found] != 1} {
+            rfpost::fail "$name.spice: expected one \".param $parameter=\" line, found [llength $found]"
+        }
+        lset lines [lindex $found 0] ".param $parameter=$value"
+    }
     set includes [lsearch -all -regexp $lines {^\s*\.include\s+amplifier\.spice\s*$}]
     if {[llength $includes] != 1} {
         rfpost::fail "$name.spice: expected one \".include amplifier.spice\" line, found [llength $includes]"
@@ -132,8 +142,9 @@ rfpost::run model {
     set start [clock milliseconds]
     set decks {}
     foreach name {sparam noise function compression} {
+        set parameters [expr {$name eq "compression" ? $modelbench::fitSteps : {}}]
         dict set decks $name [modelbench::deck [file join $modelbench::root benches $name.spice] \
-            $header $netlist $folder $state]
+            $header $netlist $folder $state $parameters]
     }
     # The compression sweep is the longest deck, so the others run beside it.
     set compression [modelbench::start compression [dict get $decks compression] $folder \

@@ -386,6 +386,19 @@ test deck-3 {a low-gain deck sets the state parameter} -body {
     lsearch -all -inline -glob [split [readText $deck] \n] ".param lowgain=*"
 } -result {{.param lowgain=1}}
 
+test deck-4 {the fit's power steps replace the compression deck's own, and a missing or doubled one fails} -body {
+    set run [folder deck_steps]
+    set deck [modelbench::deck [file join $root benches compression.spice] h n $run 0 $modelbench::fitSteps]
+    set steps [lsearch -all -inline -regexp [split [readText $deck] \n] {^\.param (p_step|count|step)=}]
+    set none [file join $run none.spice]
+    set twice [file join $run twice.spice]
+    writeText $none "title\n.include amplifier.spice\n.param step=5n\n.end\n"
+    writeText $twice "title\n.include amplifier.spice\n.param count=21\n.param count=11\n.end\n"
+    list $steps [errorOf {modelbench::deck $none h n $run 0 {count 11}}] \
+        [errorOf {modelbench::deck $twice h n $run 0 {count 11}}]
+} -result {{{.param step=5n} {.param count=11} {.param p_step=2}} {none.spice: expected one ".param count=" line, found 0}\
+    {twice.spice: expected one ".param count=" line, found 2}}
+
 test state-1 {the bench's argument sets the state, and SIGNOFF_LOWGAIN may agree with it} -body {
     set results [list [modelbench::state high] [modelbench::state low]]
     foreach {argument value} {high {} low {} high 0 low 1 low 1.0 high 0.0} {
