@@ -80,9 +80,8 @@ Performance
 Each figure is the worst over the band where the row takes a band. Gain, isolation, match and
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
-bench. The figures come from ``signoff run signoff/remneut.toml``, run by ``make check`` on the
-commit that draws both step branches and retunes the input network (fdc7b11). The clean-clone
-CI run of 9bd33af gave every figure within 0.1 percent. They are taken in
+bench. The figures come from ``signoff run signoff/remneut.toml`` in the clean-clone CI run
+of CIHASH, which ran ``make -j 4 check`` and ended in SIGNOFF PASS. They are taken in
 the high-gain state, with the step branches present and switched off. Scd21 is the conversion
 from a differential input to a common-mode output, worst of the 20 mismatch seeds.
 
@@ -96,7 +95,7 @@ abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -44.63   -43.95     -41.7
 abs(Sdd12), worst of 20 seeds (dB)       at most -30   -40.15   -39.70
 Noise figure at 24.125 GHz (dB)          at most 5.5   3.19     2.95       4.35      2.27
 Input P1dB (dBm)                         at least -23  -15.29   -14.93     -13.76    -16.44
-IIP3, model (dBm)                        stretch -10   -5.96    -5.59      -4.43     -6.94
+IIP3, model (dBm)                        stretch -10   -5.64    -5.40      -4.19     -6.74
 Least K, 1 to 60 GHz                     above 1       15.22    14.93      15.76     14.55
 CM return ratio at 180 degrees (dB)      below 0       -11.38   -11.53     -15.99    -7.37
 Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -16.09   -16.65     -13.63    -9.55
@@ -114,7 +113,7 @@ abs(Sdd12), 24.0 to 24.25 GHz (dB)       at most -30   -33.74           -33.74  
 abs(Sdd12), worst of 20 seeds (dB)       at most -30   -31.93                           -32.89
 Noise figure at 24.125 GHz (dB)          at most 5.5   2.77             4.08            2.49            3.69
 Input P1dB (dBm)                         at least -23  -14.85           -13.86          -17.03          -15.39
-IIP3, model (dBm)                        stretch -10   -5.43            -4.43           -7.41           -5.94
+IIP3, model (dBm)                        stretch -10   -5.42            -4.39           -7.13           -5.48
 Least K, 1 to 60 GHz                     above 1       4.23             5.83            3.54            5.89
 CM return ratio at 180 degrees (dB)      below 0       -11.34           -15.81          -7.50           -11.13
 Sdd11, 24.0 to 24.25 GHz (dB)            at most -8    -12.32           -15.46          -14.00          -18.43
@@ -258,20 +257,20 @@ within 0.5 dB of its final amplitude, and the margin is ready's rise less that t
 of the two changes. The ring is the 10 to 30 GHz common-mode content of the bases and the
 collectors at ready's rise, against its peak after the edge and in uV. Ipair is the change of
 the pair current from before the change to ready's rise (vbias moved by less than 0.00005
-percent at every corner). Same sign-off run, which ran the Yosys netlist (the routed netlist
-gave the same figures at typical):
+percent at every corner). From the sign-off run named under Performance, with the routed
+netlist:
 
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 Corner              High (dB)  Low (dB)  Step (dB)  Settle (ns)  Margin (ns)  Ring (dB)  Ring (uV)  Ipair (%)
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 typical             14.43      2.55      11.88      13.2         66.7         -18.6      0.048      0.0003
-slow_cold           13.98      2.22      11.76      16.0         64.0         -17.9      0.046      0.0004
-slow_hot            11.11      0.86      10.24      15.2         64.7         -18.8      0.042      0.0001
-fast_cold           17.09      4.55      12.54      11.0         69.0         -22.2      0.056      0.0006
+slow_cold           13.98      2.22      11.76      15.9         64.0         -17.9      0.046      0.0004
+slow_hot            11.11      0.86      10.25      15.2         64.7         -18.5      0.042      0.0001
+fast_cold           17.09      4.55      12.54      11.0         69.0         -22.3      0.056      0.0006
 skew_under_cold     13.84      2.15      11.69      13.3         66.6         -17.9      0.049      0.0002
 skew_under_hot      11.26      0.88      10.38      12.8         67.1         -19.1      0.044      0.0001
-skew_over_cold      17.90      4.54      13.36      13.8         66.1         -20.0      0.054      0.0012
-skew_over_hot       14.98      3.03      11.95      13.3         66.6         -19.5      0.049      0.0002
+skew_over_cold      17.90      4.55      13.35      13.8         66.1         -19.7      0.054      0.0012
+skew_over_hot       14.98      3.03      11.95      13.4         66.5         -19.5      0.049      0.0002
 ==================  =========  ========  =========  ===========  ===========  =========  =========  =========
 
 The gate rppd (159 kohm at the base branch, 128 kohm at the port branch) slows the gate edge to
@@ -281,9 +280,9 @@ the ring at ready's rise is 17.9 dB or more below its peak, against the modechan
 -12 dB. After the edge of the change to low gain the pair current peaks 3.24 percent high at
 fast_cold for a few nanoseconds, and the common-mode return ratio at that current is -7.30 dB
 (``make cmloop-peak`` at 1.035 times the reference, after the run above), 0.07 dB above its
-figure at the nominal current. The logic testbench (29,054 checks from a fixed seed, with the directed
-race cases) and the reset test on the RTL and on the gate-level netlist gave 0 failures and 0
-unknown outputs in the same run.
+figure at the nominal current. The logic testbench (with the directed race cases) and the reset
+test, on the RTL and on the routed netlist, made 58,007 checks from a fixed seed with 0 failures
+and 0 unknown outputs in the same run.
 
 Isolation with mismatch
 -----------------------
@@ -352,16 +351,16 @@ NOISE_ON     1         0 turns the noise off
 The model bench (model/bench.tcl) sets the model from the transistors at each corner. It
 derives four decks from the sparam, noise, function and compression benches, with the
 amplifier include replaced by the corner's header, the extracted netlist, the top level and the
-supplies, and runs them one after another. G is Sdd21 at 24.125 GHz and F comes from the noise
+supplies, and runs the compression deck beside the other three. G is Sdd21 at 24.125 GHz and F comes from the noise
 deck. The fit (model/fit.tcl) takes the describing function of y = a1 x + a3 x^3 + a5 x^5,
 
     A_out / A = a1 + (3/4) a3 A^2 + (5/8) a5 A^4,
 
 by linear least squares over the compression steps, with A the incident amplitude of each step,
-and gives k3 = a3 / a1 and k5 = a5 / a1. The range runs from the first step of the sweep
-(-30 dBm) to the first step 1.5 dB below it, or over the whole sweep where the gain never falls
-that far. Where the
-free fit has no input at which the slope reaches zero, it is redone with k5 on the bound
+and gives k3 = a3 / a1 and k5 = a5 / a1. The model bench runs the compression deck with 2 dB
+steps (from -30 to -10 dBm, or from -20 to 0 dBm in the low-gain state), and the range runs
+from the first step to the first step 1.5 dB below it, or over the whole sweep where the gain
+never falls that far. Where the free fit has no input at which the slope reaches zero, it is redone with k5 on the bound
 9 k3^2 / 20, where the slope just reaches zero. Icarus then runs the model on the function
 bench's tone (-40 dBm available at 24.125 GHz, noise on) and on two tones of -30 dBm each at
 24.1 and 24.15 GHz (noise off, so the IM3 bins hold the polynomial's products alone).
@@ -379,46 +378,46 @@ same -40 dBm tone (the specification allows 0.5 dB).
 Corner             Model gain  Transistors  Gain error  IIP3        k3          k5          Fit rms
                    (dB)        (dB)         (dB)        (dBm)       (1/V^2)     (1/V^4)     (dB)
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ===========
-typical            14.53       14.41        0.13        -5.96       -26.3       310 (b)     0.010
-slow_cold          14.14       13.94        0.20        -5.59       -24.1       199         0.008
-slow_hot           11.31       11.07        0.24        -4.43       -18.5       154 (b)     0.007
-fast_cold          17.10       17.08        0.02        -6.94       -32.9       487 (b)     0.033
-skew_under_cold    13.91       13.82        0.09        -5.43       -23.1       106         0.008
-skew_under_hot     11.36       11.24        0.12        -4.43       -18.4       81          0.004
-skew_over_cold     17.94       17.85        0.08        -7.41       -36.6       603 (b)     0.048
-skew_over_hot      15.09       14.94        0.15        -5.94       -26.2       308 (b)     0.023
+typical            14.53       14.41        0.13        -5.64       -24.4       267 (b)     0.026
+slow_cold          14.14       13.94        0.20        -5.40       -23.1       240 (b)     0.016
+slow_hot           11.31       11.07        0.24        -4.19       -17.5       138 (b)     0.019
+fast_cold          17.10       17.08        0.02        -6.74       -31.4       443 (b)     0.036
+skew_under_cold    13.91       13.82        0.09        -5.42       -23.2       241 (b)     0.013
+skew_under_hot     11.36       11.24        0.12        -4.39       -18.2       98          0.004
+skew_over_cold     17.94       17.85        0.09        -7.13       -34.4       531 (b)     0.051
+skew_over_hot      15.09       14.94        0.15        -5.48       -23.5       248 (b)     0.041
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ===========
 
 (b) marks a fit on the bound k5 = 9 k3^2 / 20. The model's gain is Sdd21, and most of the gain
 error is the transient's own integration error at a 1 ps step (doc/design_notes.rst).
 
-Model against the extracted transistors in the low-gain state, from ``make iip3`` on 399440f
-(the model and model_low benches at every corner, the same decks and netlists as the sign-off
-run). The rows model_agreement_low (at most 0.5 dB) and model_gain_low (-6 to 8 dB) are the
-project's own.
+Model against the extracted transistors in the low-gain state, from the model_low bench in the
+same sign-off run. The rows model_agreement_low (at most 0.5 dB) and model_gain_low (-6 to
+8 dB) are the project's own.
 
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
 Corner             Model gain  Transistors  Gain error  NF set      IIP3        k3          k5
                    (dB)        (dB)         (dB)        (dB)        (dBm)       (1/V^2)     (1/V^4)
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
-typical            2.73        2.55         0.18        11.87       5.72        -1.78       1.43 (b)
-slow_cold          2.42        2.21         0.21        11.32       6.07        -1.65       1.17
-slow_hot           1.07        0.85         0.22        12.81       5.58        -1.85       1.53 (b)
-fast_cold          4.71        4.56         0.15        10.41       5.70        -1.80       1.45 (b)
-skew_under_cold    2.31        2.15         0.16        10.91       6.05        -1.66       1.03
-skew_under_hot     1.04        0.87         0.17        12.48       5.56        -1.85       1.31
-skew_over_cold     4.73        4.54         0.20        11.04       5.86        -1.73       1.35 (b)
-skew_over_hot      3.23        3.02         0.21        12.59       5.87        -1.72       1.34 (b)
+typical            2.73        2.55         0.18        11.87       6.08        -1.65       1.22 (b)
+slow_cold          2.42        2.21         0.21        11.32       6.37        -1.54       1.06 (b)
+slow_hot           1.07        0.85         0.22        12.81       5.82        -1.75       1.37 (b)
+fast_cold          4.71        4.56         0.15        10.41       6.22        -1.59       1.14 (b)
+skew_under_cold    2.31        2.15         0.16        10.91       6.21        -1.59       1.14 (b)
+skew_under_hot     1.04        0.87         0.17        12.48       5.71        -1.79       1.44 (b)
+skew_over_cold     4.73        4.54         0.20        11.04       6.43        -1.52       1.03 (b)
+skew_over_hot      3.23        3.02         0.21        12.59       6.37        -1.54       1.07 (b)
 =================  ==========  ===========  ==========  ==========  ==========  ==========  ==========
 
 ``make iip3`` also sweeps the model's two-tone response from -50 to -5 dBm a tone at every
 corner in each state (model/iip3.tcl), with a transistor run of benches/twotone.spice at typical
-in each state beside it. Over the linear steps the sweep gives fundamental slopes of 0.986 to
-0.991 and IM3 slopes of 2.988 to 2.997 in the high-gain state, 0.993 to 0.994 and 2.994 to 2.996
-in the low-gain state, and IIP3 within 0.01 dB of the bench's own figure at every corner. At
-typical the transistors give -5.62 dBm (-35 to -25 dBm a tone, IM3 slope 2.995) in the high-gain
-state and +6.37 dBm (-25 to -15 dBm a tone, IM3 slope 3.005) in the low-gain state, beside
--5.96 and +5.72 dBm from the model.
+in each state beside it. It ran on 1d900ef, the design and model of this datasheet. Over the
+linear steps the sweep gives fundamental slopes of 0.987 to 0.991 and IM3 slopes of 2.989 to
+2.994 in the high-gain state, 0.993 to 0.994 and 2.994 to 2.995 in the low-gain state, and IIP3
+within 0.01 dB of the bench's own figure at every corner. At typical the transistors give
+-5.62 dBm (-35 to -25 dBm a tone, IM3 slope 2.995) in the high-gain state and +6.37 dBm (-25 to
+-15 dBm a tone, IM3 slope 3.005) in the low-gain state, beside -5.64 and +6.08 dBm from the
+model.
 
 Dynamic range
 -------------
@@ -442,14 +441,14 @@ Corner             NF      Floor in    Floor in    P1dB       P1dB over   IIP3  
                    (dB)    1 kHz bin   100 kHz     (dBm)      bin floor   (dBm)       range (dB)     pair (dBm each)
                            (dBm)       (dBm)                  (dB)
 =================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
-typical            3.19    -140.8      -120.8      -15.29     125.5       -5.96       76.6           -44.2
-slow_cold          2.95    -141.1      -121.0      -14.93     126.1       -5.59       77.0           -44.1
-slow_hot           4.35    -139.7      -119.7      -13.76     125.9       -4.43       76.8           -42.8
-fast_cold          2.27    -141.7      -121.7      -16.44     125.3       -6.94       76.5           -45.2
-skew_under_cold    2.77    -141.2      -121.2      -14.85     126.4       -5.43       77.2           -44.0
-skew_under_hot     4.08    -139.9      -119.9      -13.86     126.1       -4.43       77.0           -42.9
-skew_over_cold     2.49    -141.5      -121.5      -17.03     124.5       -7.41       76.1           -45.4
-skew_over_hot      3.69    -140.3      -120.3      -15.39     124.9       -5.94       76.2           -44.1
+typical            3.19    -140.8      -120.8      -15.29     125.5       -5.64       76.8           -44.0
+slow_cold          2.95    -141.1      -121.0      -14.93     126.1       -5.40       77.1           -43.9
+slow_hot           4.35    -139.7      -119.7      -13.76     125.9       -4.19       77.0           -42.7
+fast_cold          2.27    -141.7      -121.7      -16.44     125.3       -6.74       76.7           -45.1
+skew_under_cold    2.77    -141.2      -121.2      -14.85     126.4       -5.42       77.2           -44.0
+skew_under_hot     4.08    -139.9      -119.9      -13.86     126.1       -4.39       77.0           -42.9
+skew_over_cold     2.49    -141.5      -121.5      -17.03     124.5       -7.13       76.3           -45.3
+skew_over_hot      3.69    -140.3      -120.3      -15.39     124.9       -5.48       76.6           -43.8
 =================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
 
 Low-gain state:
@@ -459,18 +458,18 @@ Corner             NF      Floor in    Floor in    P1dB       P1dB over   IIP3  
                    (dB)    1 kHz bin   100 kHz     (dBm)      bin floor   (dBm)       range (dB)     pair (dBm each)
                            (dBm)       (dBm)                  (dB)
 =================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
-typical            11.87   -132.1      -112.1      -3.73      128.4       5.72        78.6           -33.6
-slow_cold          11.32   -132.7      -112.7      -3.29      129.4       6.07        79.2           -33.5
-slow_hot           12.81   -131.2      -111.2      -3.78      127.4       5.58        77.8           -33.3
-fast_cold          10.41   -133.6      -113.6      -4.00      129.6       5.70        79.5           -34.1
-skew_under_cold    10.91   -133.1      -113.1      -3.34      129.8       6.05        79.4           -33.7
-skew_under_hot     12.48   -131.5      -111.5      -3.79      127.7       5.56        78.1           -33.5
-skew_over_cold     11.04   -133.0      -113.0      -3.83      129.1       5.86        79.2           -33.7
-skew_over_hot      12.59   -131.4      -111.4      -3.70      127.7       5.87        78.2           -33.2
+typical            11.87   -132.1      -112.1      -3.73      128.4       6.08        78.8           -33.3
+slow_cold          11.32   -132.7      -112.7      -3.29      129.4       6.37        79.4           -33.3
+slow_hot           12.81   -131.2      -111.2      -3.78      127.4       5.82        78.0           -33.2
+fast_cold          10.41   -133.6      -113.6      -4.00      129.6       6.22        79.9           -33.7
+skew_under_cold    10.91   -133.1      -113.1      -3.34      129.8       6.21        79.5           -33.6
+skew_under_hot     12.48   -131.5      -111.5      -3.79      127.7       5.71        78.2           -33.4
+skew_over_cold     11.04   -133.0      -113.0      -3.83      129.1       6.43        79.6           -33.4
+skew_over_hot      12.59   -131.4      -111.4      -3.70      127.7       6.37        78.5           -32.9
 =================  ======  ==========  ==========  =========  ==========  ==========  =============  ================
 
 The low-gain state gives up 8.1 to 8.9 dB of floor and gains 10.0 to 13.2 dB of P1dB and 10.0
-to 13.3 dB of IIP3. Each state spans 124.5 to 129.8 dB from the bin's floor to P1dB, and the
+to 13.6 dB of IIP3. Each state spans 124.5 to 129.8 dB from the bin's floor to P1dB, and the
 low-gain span sits 10 to 13 dB higher. Two strong echoes (the wall and a fixture, say) at equal power
 P give third-order products at 3 P - 2 IIP3. These fall at 2 f1 - f2 and 2 f2 - f1, which after
 mixing are ghost targets at ranges 2 R1 - R2 and 2 R2 - R1, so the spurious-free range sets the
@@ -515,21 +514,34 @@ Plots
 The plots show every corner of signoff/remneut.toml, the four locked corners as solid lines and
 the lot skews dashed, with the band of 24.0 to 24.25 GHz shaded and each limit as a dashed line.
 They are written by doc/figures/datasheet.tcl with doc/figures/datasheet.gp (``make plots``)
-from the Touchstone files of ``make touchstone`` and the compression bench at every corner, on
-the extracted core in the high-gain state with the step branches off. They were last made after
-the low-gain mode was added, before the branches were drawn and the input network retuned, and
-have not been remade since.
+from the Touchstone files of ``make touchstone``, the nfsweep bench (the noise bench's formula
+from 20 to 28 GHz) and the compression bench, each at every corner and in both gain states, on
+the extracted core and port branch with the networks in schematic. They were made on 73beeb3,
+whose circuits and drawn devices are those of this datasheet. In the band they agree with the
+tables above (Sdd21, NF and P1dB to the printed digits at every corner).
+
+High-gain state, with the step branches present and off:
 
 .. image:: figures/sdd21.png
-.. image:: figures/sdd12.png
 .. image:: figures/sdd11.png
+.. image:: figures/sdd12.png
+.. image:: figures/nf.png
 .. image:: figures/compression.png
+
+Low-gain state:
+
+.. image:: figures/sdd21_low.png
+.. image:: figures/sdd11_low.png
+.. image:: figures/nf_low.png
+.. image:: figures/compression_low.png
 
 The drawn core with the base step branch below it, 13,104 um2, and the port step branch,
 4,025 um2, as layout/plot.py draws them from their GDS:
 
 .. image:: figures/remneut_core.png
 .. image:: figures/remneut_step_port.png
+
+The routed gain control logic is under Gain control logic.
 
 Conditions
 ----------

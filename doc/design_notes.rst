@@ -820,3 +820,22 @@ The noise figure over frequency comes from a deck of its own (benches/nfsweep.sp
 bench's formula on 65 points from 20 to 28 GHz. At 24.125 GHz it printed the noise bench's
 figure to five digits at typical and slow_cold in both states (3.1899 and 11.867 dB at typical),
 so the plots and the rows come from the same calculation.
+
+CI time with the flow and both model halves
+-------------------------------------------
+
+The first clean-clone CI run with the flow bench and model_low (2e0c837) ended in SIGNOFF PASS
+on all three configurations, but took 1,696 s on 8 cores, over the 25 minutes that the step
+allows. The table took 742 s (480 s before the step) and the faults 840 s. The faults' time is
+the replica fault's rerun of the model bench, whose eight corners signoff runs one after
+another, each waiting on the compression deck (95 to 110 s a corner).
+
+The model bench now runs the compression deck with 2 dB steps over the same range (11 steps
+from -30 dBm, or from -20 dBm in the low-gain state), and the compression bench keeps its 1 dB
+steps for the P1dB rows. At typical and slow_hot (``signoff sim signoff/remneut.toml model
+model_low --corner typical,slow_hot``) the model's gain, and so its gain error, did not move
+(0.128 and 0.236 dB in the high-gain state, 0.184 and 0.225 dB in the low-gain state). The fit
+moved the model's IIP3 from -5.96 to -5.64 dBm at typical, beside -5.62 dBm from the transistor
+two-tone run, and from +5.72 to +6.08 dBm in the low-gain state, beside +6.37 dBm. The fit's rms
+error rose from 0.010 to 0.026 dB at typical, because the top of the fit range now ends on a
+coarser step.

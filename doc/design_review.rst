@@ -212,9 +212,10 @@ the abstracts, and their figures from the sign-off run or the record that each r
      - The gate rppd (159 and 128 kohm) with the gate and its own capacitance slows the edge to
        about 10 ns at typical (8 to 16 ns over the corners). modechange records the 10 to 30 GHz
        common-mode content of the bases and collectors from the gate edge to ready's rise.
-     - modechange at every corner: the common-mode ring peaks near 1 uV and is 16 to 20 dB
-       lower when ready rises. The pair current peaks 3.86 percent high at fast_cold, and
-       ``make cmloop-peak`` at that current gives -7.46 dB at worst, 0.09 dB above scale 1.
+     - modechange at every corner and modechange_cm_ring: the common-mode ring peaks below
+       0.06 uV and is 17.9 dB or more lower when ready rises. The pair current peaks 3.24
+       percent high at fast_cold, and ``make cmloop-peak`` at that current gives -7.30 dB at
+       worst, 0.07 dB above scale 1.
    * - M4
      - Logic judged by figures that the project prints from the flow, under a configuration
        that says remneut has no logic cell.
@@ -235,7 +236,8 @@ the abstracts, and their figures from the sign-off run or the record that each r
    * - M6
      - At skew_over_cold a 10 dB step only just reaches the -8 dBm P1dB row.
      - minor
-     - The step is aimed at 13 dB. It is 12.99 dB at typical and 14.56 dB at skew_over_cold.
+     - The step is aimed at 13 dB. On the drawn branches it is 11.84 dB at typical and 13.24 dB
+       at skew_over_cold, where the low-gain P1dB is -3.83 dBm.
      - lowgain_step and lowgain_p1db at every corner.
    * - M7
      - vssd and vss are one ideal node in every bench, so the logic's own ground is never

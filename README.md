@@ -85,16 +85,16 @@ once ready is high.
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
-`signoff run signoff/remneut.toml` (run by `make check`) on the commit that draws both step
-branches and retunes the input network (fdc7b11). Every transistor row simulates the extracted
-remneut_core (pair, Cn, feed, mirror and the base step branch) and the extracted
-remneut_step_port, with the matching networks in schematic, because they hold the coil models
-and are never drawn. signoff labels every row of this models configuration "met on the
-schematic" all the same. 2 fF of estimated wire load sits on each core port. The model rows come
-from the model bench in the same run, which sets the real-number model from those transistors at
-each corner. The specification's rows hold in the high-gain state with the step branches present
-and off. The low-gain rows are the project's own, on the same decks with the branches switched
-on.
+`signoff run signoff/remneut.toml` in the clean-clone CI run of CIHASH (`.ci/run` with an
+empty HOME, `make -j 4 check`), which ended in SIGNOFF PASS on all three configurations. Every
+transistor row simulates the extracted remneut_core (pair, Cn, feed, mirror and the base step
+branch) and the extracted remneut_step_port, with the matching networks in schematic, because
+they hold the coil models and are never drawn. signoff labels every row of this models
+configuration "met on the schematic" all the same. 2 fF of estimated wire load sits on each
+core port. The model rows come from the two halves of the model bench in the same run, which
+set the real-number model from those transistors at each corner. The specification's rows hold
+in the high-gain state with the step branches present and off. The low-gain rows are the
+project's own, on the same decks with the branches switched on.
 
 | Row | High-gain state: limit | Worst | Corner | Low-gain state: limit | Worst | Corner |
 |---|---|---|---|---|---|---|
@@ -114,10 +114,10 @@ on.
 | Transient gain, typical | at least 10 dB | 14.41 dB | typical | | | |
 | Transient gain, every corner | at least 10 dB | 11.07 dB | slow_hot | | | |
 | Bias-loop overshoot after a 4 % reference step | at most 75 % | 9.23 % | fast_cold | | | |
-| Model gain error against the transistors | at most 0.5 dB | 0.24 dB | slow_hot | | | |
-| Model gain | at least 10 dB | 11.31 dB | slow_hot | | | |
+| Model gain error against the transistors | at most 0.5 dB | 0.24 dB | slow_hot | at most 0.5 dB | 0.22 dB | slow_hot |
+| Model gain | at least 10 dB | 11.31 dB | slow_hot | -6 to 8 dB | 1.04 and 4.73 dB | skew_under_hot, skew_over_cold |
 | Noise figure, stretch | at most 4.5 dB | 4.35 dB | slow_hot | | | |
-| Model IIP3, stretch | at least -10 dBm | -5.96 dBm | typical | | | |
+| Model IIP3, stretch | at least -10 dBm | -5.64 dBm | typical | | | |
 
 The mode change runs the whole circuit with the gain control logic acting (the modechange
 bench, same run), and the logic's own benches run in Icarus:
@@ -125,21 +125,22 @@ bench, same run), and the logic's own benches run in Icarus:
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | Gain step of the mode change, typical | 10 to 16 dB | 11.88 dB | typical |
-| Gain step of the mode change, every corner | 10 to 16 dB | 10.24 and 13.36 dB | slow_hot, skew_over_cold |
+| Gain step of the mode change, every corner | 10 to 16 dB | 10.25 and 13.35 dB | slow_hot, skew_over_cold |
 | ready's rise after the output settles within 0.5 dB, typical | at least 0 ns | 66.71 ns | typical |
-| ready's rise after the output settles within 0.5 dB, every corner | at least 0 ns | 63.95 ns | slow_cold |
+| ready's rise after the output settles within 0.5 dB, every corner | at least 0 ns | 63.99 ns | slow_cold |
 | Common-mode ring at ready's rise against its peak | at most -12 dB | -17.90 dB | skew_under_cold |
-| Failed checks of the logic testbench and reset test | 0 | 0 | |
-| Logic outputs unknown after reset, RTL and gates | 0 | 0 | |
+| Failed checks of the logic testbench and reset test, RTL and routed netlist | 0 | 0 | |
+| Logic outputs unknown after reset, RTL and routed netlist | 0 | 0 | |
+| Routing and design-rule violations after the stock OpenROAD flow | 0 | 0 | |
+| Worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 1.631 and 1.849 ns | |
+| Worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.241 and 0.073 ns | |
 
-Every row is met, in both states and at every corner. The common-mode ring row was added after
-that run, on a figure that the run printed. The clean-clone CI run of the final commit of this
-design (9bd33af, with the solver option and the shorter settle of the compression deck) gave
-every figure of the table within 0.1 percent and the ring row at -17.90 dB. That run was made
-with the Yosys netlist in modechange. The datasheet,
-doc/datasheet.rst, gives every figure at every corner in both states (the model and the dynamic
-range in the high-gain state), the operating point with what the bench reference delivers, the
-mismatch conversion, the model's parameters and the dynamic-range budget, with the plots.
+Every row is met, in both states and at every corner, and signoff/pending holds only a 'tool:'
+row. The datasheet, doc/datasheet.rst, gives every figure at every corner in both states from
+the same run: the operating point with what the bench reference delivers, the mismatch
+conversion, the gain control logic's ports, interface rule and timing, the mode change, the
+model in both states with its IIP3 record, the dynamic-range budget of each state with the near
+range where the controller should switch, and the plots of each state.
 
 `signoff run signoff/remneut_core.toml` judges the core alone: zero DRC errors, an LVS match,
 its extraction, and its differential reverse transfer between 50 ohm ports at the bases and
@@ -275,7 +276,7 @@ the parameters that each run leaves. The IM3 and fundamental slopes and the extr
 taken over the steps whose gain lies within 0.5 dB of the lowest step's. One transistor run of
 benches/twotone.spice at typical in each state stands beside it (-35 to -15 dBm a tone in the
 high-gain state, -25 to -5 dBm in the low-gain state). The record is build/records/iip3.txt,
-outside CI, because it takes about 21 minutes on two cores.
+outside CI, because it takes about 15 minutes with JOBS=4.
 
 `make compression-record` runs the compression bench with its 5 ns power steps and again with
 40 ns steps, in the high-gain state at typical and skew_over_cold and in the low-gain state at
