@@ -351,8 +351,8 @@ NOISE_ON     1         0 turns the noise off
 The model bench (model/bench.tcl) sets the model from the transistors at each corner. It
 derives four decks from the sparam, noise, function and compression benches, with the
 amplifier include replaced by the corner's header, the extracted netlist, the top level and the
-supplies, and runs the compression deck beside the other three. G is Sdd21 at 24.125 GHz and F comes from the noise
-deck. The fit (model/fit.tcl) takes the describing function of y = a1 x + a3 x^3 + a5 x^5,
+supplies, and runs the compression deck beside the other three. G is Sdd21 at 24.125 GHz and
+F comes from the noise deck. The fit (model/fit.tcl) takes the describing function of y = a1 x + a3 x^3 + a5 x^5,
 
     A_out / A = a1 + (3/4) a3 A^2 + (5/8) a5 A^4,
 
@@ -360,8 +360,10 @@ by linear least squares over the compression steps, with A the incident amplitud
 and gives k3 = a3 / a1 and k5 = a5 / a1. The model bench runs the compression deck with 2 dB
 steps (from -30 to -10 dBm, or from -20 to 0 dBm in the low-gain state), and the range runs
 from the first step to the first step 1.5 dB below it, or over the whole sweep where the gain
-never falls that far. Where the free fit has no input at which the slope reaches zero, it is redone with k5 on the bound
-9 k3^2 / 20, where the slope just reaches zero. Icarus then runs the model on the function
+never falls that far. Where the free fit has no input at which the slope reaches zero, it is
+redone with k5 on the bound 9 k3^2 / 20, where the slope just reaches zero. A sweep that never
+compresses (no k3 on the bound fits better than the smallest) keeps the free fit, and the model
+then has no peak and expands as the circuit did. Icarus then runs the model on the function
 bench's tone (-40 dBm available at 24.125 GHz, noise on) and on two tones of -30 dBm each at
 24.1 and 24.15 GHz (noise off, so the IM3 bins hold the polynomial's products alone).
 

@@ -839,3 +839,18 @@ moved the model's IIP3 from -5.96 to -5.64 dBm at typical, beside -5.62 dBm from
 two-tone run, and from +5.72 to +6.08 dBm in the low-gain state, beside +6.37 dBm. The fit's rms
 error rose from 0.010 to 0.026 dB at typical, because the top of the fit range now ends on a
 coarser step.
+
+The clean-clone CI run of 31197e5 with the 2 dB steps took 1,217 s (the table 652 s, the faults
+458 s), but the replica fault was not caught. Under the fault the pair is starved, and at
+skew_over_hot its gain dips by 0.03 dB to -20 dBm and then rises by 0.14 dB to -10 dBm. The free
+fit of that sweep has no slope zero, so it went to the bounded fit, whose best k3 lay at the
+small end of its search, and the model bench stopped with "no compressive fit with a peak".
+signoff counts a row with a run that gave no value as an error, not as a caught fault. The 1 dB
+sweep of the same corner had found a bounded fit with k3 of -0.41 per V^2, so the earlier
+catch rested on a fit that only just existed. A sweep that never compresses now keeps its free
+fit (k3 of +0.37 per V^2 there, 0.012 dB rms), with no peak, because the circuit expands over
+the sweep and the model should too. The faulted model then reads 8.43 dB at skew_over_hot,
+8.84 dB at fast_cold and 9.43 dB at slow_hot, below the model_gain row's 10 dB, in a scratch
+copy with the fault's patch applied (``signoff sim signoff/remneut.toml model --corner
+skew_over_hot,fast_cold,typical,slow_hot``). The fit of the unfaulted circuit is unchanged,
+because every corner compresses and keeps its bounded or free fit as before.

@@ -189,7 +189,8 @@ proc modelfit::describingFit {powers gains} {
 
 # Fit with k5 = 9 k3^2 / 20, where the slope of the polynomial just reaches zero at
 # x^2 = -2 / (3 k3). For each k3 the best a1 is linear; k3 is scanned, then refined by golden
-# section. k5 sits a millionth inside the bound, so rounding never loses the peak.
+# section. k5 sits a millionth inside the bound, so rounding never loses the peak. A sweep that
+# never compresses puts the best k3 at the small end of the scan, and gives no bounded fit.
 proc modelfit::boundedFit {powers gains} {
     lassign [fitInput $powers $gains] amplitudes ratios largest
     set us [lmap amplitude $amplitudes {expr {$amplitude * $amplitude / $largest}}]
@@ -226,7 +227,10 @@ proc modelfit::boundedFit {powers gains} {
             set bestCost $value
         }
     }
-    if {$best == 0 || $best == 250} {
+    if {$best == 0} {
+        return {}
+    }
+    if {$best == 250} {
         rfpost::fail "no compressive fit with a peak: the best k3 lies at the end of the search"
     }
     set low [lindex $grid [expr {$best + 1}]]
@@ -279,7 +283,9 @@ proc modelfit::peakInput {k3 k5} {
 # The fit runs from the first step to the first one compressed by fitDepth, so it holds P1dB with
 # half a dB to spare, or over the whole sweep when the gain never falls that far. A free
 # fifth-order fit can come out with no slope zero (fast_cold does), and the model's gain would
-# then rise again past the sweep, so such a fit is redone on the bound.
+# then rise again past the sweep, so such a fit is redone on the bound. A sweep with no
+# compression to bound (a starved pair expands) keeps the free fit, whose slope then never
+# reaches zero, so the model has no peak and rises as the circuit did.
 proc modelfit::compressionFit {powers gains} {
     variable fitDepth
     checkSweep $powers $gains
@@ -299,11 +305,14 @@ proc modelfit::compressionFit {powers gains} {
     set gains [lrange $gains 0 $end]
     set fit [describingFit $powers $gains]
     if {[peakInput [dict get $fit k3] [dict get $fit k5]] == 0.0} {
-        set fit [boundedFit $powers $gains]
+        set bounded [boundedFit $powers $gains]
+        if {$bounded ne ""} {
+            set fit $bounded
+        }
     }
     set peak [peakInput [dict get $fit k3] [dict get $fit k5]]
-    if {$peak == 0.0} {
-        rfpost::fail "the fit has no peak"
+    if {$peak == 0.0 && [dict get $fit bounded]} {
+        rfpost::fail "the bounded fit has no peak"
     }
     dict merge $fit [dict create peak_v $peak first_dbm [lindex $powers 0] last_dbm [lindex $powers end]]
 }
@@ -430,6 +439,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         rfpost::figure fit_bounded [dict get $fit bounded]
         rfpost::figure peak_in_v [dict get $fit peak_v]
         rfpost::figure cubic_iip3_dbm [modelfit::cubicIip3 [dict get $fit a1] $a3]
-        rfpost::figure cubic_p1db_dbm [modelfit::cubicP1db [dict get $fit a1] $a3]
+        if {$a3 < 0.0} {
+            rfpost::figure cubic_p1db_dbm [modelfit::cubicP1db [dict get $fit a1] $a3]
+        } else {
+            rfpost::note "the cubic term expands, so there is no 1 dB point"
+        }
     }
 }

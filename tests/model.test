@@ -195,6 +195,29 @@ test fit-4 {a fit with no peak is redone on the bound k5 = 9 k3^2 / 20} -body {
         [expr {[dict get $fit peak_v] > 0.0}] [expr {[dict get $fit rms_db] > 0.0}]
 } -match near -result [near {1 1.0 1 1} 1e-5]
 
+test fit-4b {an expanding sweep keeps its free fit, with no peak} -body {
+    lassign [sweep 2.0 12.0 0.0 -20] powers gains
+    set fit [modelfit::compressionFit $powers $gains]
+    list [dict get $fit bounded] [dict get $fit k3] [dict get $fit k5] [dict get $fit peak_v] \
+        [modelfit::boundedFit $powers $gains]
+} -match near -result [near {0 12.0 0.0 0.0 {}} 1e-6]
+
+test fit-4c {the starved pair's sweep dips by 0.03 dB and then rises, and keeps its free fit} -body {
+    # power and gain of each 2 dB step, from the model bench under the replica fault at skew_over_hot
+    set powers {}
+    set gains {}
+    foreach line [split [string trim [readText [file join $casesDir expanding_sweep.txt]]] \n] {
+        lassign $line power gain
+        lappend powers $power
+        lappend gains $gain
+    }
+    set fit [modelfit::compressionFit $powers $gains]
+    set free [modelfit::describingFit $powers $gains]
+    list [dict get $fit bounded] [dict get $fit peak_v] [expr {[dict get $fit k3] == [dict get $free k3]}] \
+        [expr {[dict get $fit k5] == [dict get $free k5]}] [expr {[dict get $fit k3] > 0.0}] \
+        [expr {[dict get $fit rms_db] < 0.02}]
+} -result {0 0.0 1 1 1 1}
+
 test fit-5 {the bounded fit gives back a polynomial on the bound} -body {
     lassign [sweep 5.7 -40.0 720.0 -16] powers gains
     set fit [modelfit::boundedFit $powers $gains]
@@ -235,15 +258,12 @@ test input-2 {garbled data in a run folder} -body {
 } -result {{compression.dat line 3: 6 fields, header has 3}\
     {compression.dat line 101 column v(emf): "nan" is not a finite number}}
 
-test input-4 {too few points, powers out of order, an expanding sweep} -body {
+test input-4 {too few points, powers out of order} -body {
     lassign [sweep 5.7 -30.0 0.0] powers gains
-    lassign [sweep 5.7 12.0 0.0] rising expanding
     list [errorOf {modelfit::compressionFit [lrange $powers 0 3] [lrange $gains 0 3]}] \
         [errorOf {modelfit::compressionFit [lreverse $powers] $gains}] \
-        [errorOf {modelfit::compressionFit $rising $expanding}] \
         [errorOf {modelfit::describingFit [lrange $powers 0 3] [lrange $gains 0 3]}]
 } -result {{4 steps in the sweep, at least 5 needed} {sweep power: not rising at sample 1 (-10.0 then -11.0)}\
-    {no compressive fit with a peak: the best k3 lies at the end of the search}\
     {4 points to fit, at least 5 needed}}
 
 test input-5 {a sweep of one repeated power is singular} -body {

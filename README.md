@@ -270,7 +270,7 @@ the two supply and temperature crossings that the configuration has no corner fo
 at 1.14 V, slow and cold at 1.26 V), outside CI. sparam and cmloop take both gain states there.
 doc/design_notes.rst holds the last record.
 
-`make iip3` runs both halves of the model bench at every corner, two runs at a time, and
+`make iip3` runs both halves of the model bench at every corner, JOBS runs at a time, and
 model/iip3.tcl sweeps the model's two-tone response from -50 to -5 dBm a tone in each state from
 the parameters that each run leaves. The IM3 and fundamental slopes and the extrapolated IIP3 are
 taken over the steps whose gain lies within 0.5 dB of the lowest step's. One transistor run of
@@ -336,11 +336,9 @@ signoff/pending holds:
   spacing rules where both lines are wide, and its LU.b flags an N+ shape only when all of it
   lies beyond 20 um. layout/rules.py measures both rules as the specification words them, and
   `make check` runs it on both drawn cells.
-- Parts not built yet: the datasheet's figures of both states from one sign-off run of the
-  whole design.
 
-The gain step at slow_hot is 10.27 dB against the row's 10 dB, and the mode change reads
-10.24 dB there. doc/design_notes.rst says why the drawn branches took that margin.
+Every part of the plan is built, so no other row stands there. The gain step at slow_hot is
+10.27 dB against the row's 10 dB, and the mode change reads 10.25 dB there. doc/design_notes.rst says why the drawn branches took that margin.
 
 Not simulated: the wiring's resistance and inductance (the extraction is capacitance only, and
 no EM run was made), oscillation beyond K, the common-mode return ratio and the transient
@@ -361,8 +359,9 @@ network.
   standard cells.
 - OpenROAD and the stock OpenROAD flow (ORFS) under FLOW_HOME (/opt/orfs/flow), which places and
   routes the logic, with KLayout for its GDS.
-- Tcl 8.6 with tcllib and tcltest, and GNU make. `.ci/run` installs the Debian packages and
-  checks for the rest.
+- Magic, for the LEF abstracts of the drawn cells.
+- Tcl 8.6 with tcllib and tcltest, GNU make and GNU time (which times the flow). `.ci/run`
+  installs the Debian packages and checks for the rest.
 - gnuplot with the pngcairo terminal (Debian's gnuplot-nox) for `make plots` only, which CI
   does not run.
 
