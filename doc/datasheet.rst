@@ -81,7 +81,7 @@ Each figure is the worst over the band where the row takes a band. Gain, isolati
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
 bench. The figures come from ``signoff run signoff/remneut.toml`` in the clean-clone CI run
-of CIHASH, which ran ``make -j 4 check`` and ended in SIGNOFF PASS. They are taken in
+of f3547a2, which ran ``make -j 4 check`` and ended in SIGNOFF PASS. They are taken in
 the high-gain state, with the step branches present and switched off. Scd21 is the conversion
 from a differential input to a common-mode output, worst of the 20 mismatch seeds.
 
@@ -296,19 +296,21 @@ the same sparam bench at the two cold skews.
 Corner            Seeds       Worst   Seed of worst    Mean      Sigma  Above -30 dB
                               (dB)                     (dB)      (dB)
 ================  ==========  ======  ===============  ========  =====  ================
-typical           200         -38.55  33               -44.35    1.73   0
-slow_cold         200         -38.18  33               -43.51    1.41   0
-skew_under_cold   200         -31.26  33               -33.75    0.92   0
-skew_over_cold    200         -32.24  103              -35.35    1.46   0
+typical           200         -38.05  185              -44.30    1.87   0
+slow_cold         200         -37.61  185              -43.44    1.54   0
+skew_under_cold   200         -31.11  185              -33.78    0.99   0
+skew_over_cold    200         -32.29  117              -35.62    1.56   0
 ================  ==========  ======  ===============  ========  =====  ================
 
-The 200-seed runs are records outside CI (``make mismatch`` for typical and slow_cold, and
-``signoff sim signoff/remneut.toml sparam --corner skew_under_cold,skew_over_cold --samples 200``
-with benches/mismatch.tcl for the skews), on the extracted core with the step branches off,
-after the commit that adds the low-gain mode and before the branches were drawn. They have not
-been rerun on the drawn branches. At the cold skews the worst of 200 seeds kept 1.3 dB from the
-limit then. The 20 seeds of the sign-off run on the drawn branches give -31.93 dB at
-skew_under_cold and -32.89 dB at skew_over_cold (tables above).
+The 200-seed runs are records outside CI (``make mismatch JOBS=8`` for typical and slow_cold,
+and ``signoff sim signoff/remneut.toml sparam --corner skew_under_cold,skew_over_cold --samples
+200`` with benches/mismatch.tcl for the skews), on the extracted core and port branch with the
+step branches present and off, on the design of this datasheet with the operating-point guess
+of its benches. At the cold skews the worst of 200 seeds keeps 1.1 dB from the limit, and the
+least K of those samples is 2.50 (skew_over_cold). In the low-gain state the same runs give
+-42.48 dB at worst (skew_under_cold) and a worst Sdd11 of -9.03 dB (skew_over_cold). The 20
+seeds of the sign-off run give -31.93 dB at skew_under_cold and -32.89 dB at skew_over_cold
+(tables above).
 
 Model
 -----

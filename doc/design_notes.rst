@@ -854,3 +854,23 @@ the sweep and the model should too. The faulted model then reads 8.43 dB at skew
 copy with the fault's patch applied (``signoff sim signoff/remneut.toml model --corner
 skew_over_hot,fast_cold,typical,slow_hot``). The fit of the unfaulted circuit is unchanged,
 because every corner compresses and keeps its bounded or free fit as before.
+
+The clean-clone CI run of f3547a2, with an empty HOME, took 1,117 s on 8 cores: 93 s for the
+tests and the inputs built side by side, 570 s for the table, 434 s for the faults and about
+20 s for the two analog configurations. Every configuration ended in SIGNOFF PASS, the five
+faults were caught (the replica fault's model row at 8.43 dB at skew_over_hot), and every figure
+of the table was the same as in the run of 31197e5.
+
+Operating point of a few mismatch draws
+---------------------------------------
+
+``make mismatch`` on f3547a2 ran 200 seeds at typical and slow_cold. Two draws at typical
+(seeds 150 and 156) found no operating point: dynamic and true gmin stepping, source stepping
+and the transient operating point all failed, with a singular matrix on the Rm chain between
+vbias and the replica's base and a NaN in the HBT's self-heating limiter. The rows had no value
+there, so the record stopped. 145 of the 804 runs printed the same singular-matrix warning and
+still converged. A nodeset of 0.93 V on the loop node (iref, one Vbe) in benches/amplifier.spice
+lets seed 150 converge, to Sdd21 of 14.41 dB and abs(Sdd12) of -46.87 dB, and the rerun of the
+record had all 200 seeds at each corner (table in the datasheet). The figures of the unfaulted
+benches at typical and slow_hot did not move by a printed digit. The 20 seeds of the sign-off
+run had never met such a draw.

@@ -85,7 +85,7 @@ once ready is high.
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
-`signoff run signoff/remneut.toml` in the clean-clone CI run of CIHASH (`.ci/run` with an
+`signoff run signoff/remneut.toml` in the clean-clone CI run of f3547a2 (`.ci/run` with an
 empty HOME, `make -j 4 check`), which ended in SIGNOFF PASS on all three configurations. Every
 transistor row simulates the extracted remneut_core (pair, Cn, feed, mirror and the base step
 branch) and the extracted remneut_step_port, with the matching networks in schematic, because
@@ -225,8 +225,9 @@ The kit's stock OpenROAD flow places and routes remneut_gain_ctrl from its RTL (
 with ORFS's own Yosys synthesis through read_slang). It repairs at the slow and the fast
 Liberty corner, and the SDC holds the 5 percent derate. After the flow, flow/timing.tcl loads
 one corner at a time with the flow's SPEF and reports OpenROAD's worst slacks and design-rule
-violators. The flow bench prints them with the detailed router's final count. Its run at
-typical (`signoff sim signoff/remneut.toml flow --corner typical`) gave:
+violators. The flow bench prints them with the detailed router's final count. signoff runs the
+bench once for each corner of remneut.toml, although no corner bears on it, and the eight runs
+of the CI run of f3547a2 gave the same figures, each in 52 to 55 s of CPU:
 
 | Figure | Value |
 |---|---|
@@ -252,8 +253,11 @@ with either netlist.
     make rules    # our own LU.b and wide-metal spacing checks on both GDS files
     make figures  # the layout pictures of both drawn cells and of the routed logic, then make plots
 
-`make` runs every bench in BENCHES through one `signoff sim` call, as many at a time as there
-are benches. `make TYPICAL_JOBS=2` holds it to two simulations at once.
+The test command is `make -j 4 check`, which `.ci/run` calls after it has installed and checked
+what the project uses. The tests, the netlists, the layouts, the abstracts and the flow build
+side by side, and signoff then runs on each configuration. `make` runs every bench in BENCHES
+through one `signoff sim` call, as many at a time as there are benches. `make TYPICAL_JOBS=2`
+holds it to two simulations at once.
 
 The feed, the mirror, the two matching networks and the two step branches are drawn and edited
 in xschem. The pair is
