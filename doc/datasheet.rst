@@ -81,7 +81,7 @@ Each figure is the worst over the band where the row takes a band. Gain, isolati
 K are from the sparam bench, the noise figure from the noise bench, input P1dB from the
 compression bench, the common-mode return ratio from the cmloop bench and IIP3 from the model
 bench. The figures come from ``signoff run signoff/remneut.toml`` in the clean-clone CI run
-of f3547a2, which ran ``make -j 4 check`` and ended in SIGNOFF PASS. They are taken in
+of 2565596, which ran ``make -j 4 check`` and ended in SIGNOFF PASS. They are taken in
 the high-gain state, with the step branches present and switched off. Scd21 is the conversion
 from a differential input to a common-mode output, worst of the 20 mismatch seeds.
 
@@ -222,7 +222,7 @@ second clock edge after the first edge that samples it high, inside the three pe
 The block is placed and routed by the kit's stock OpenROAD flow (flow/, ``make flow``) with its
 slow and fast Liberty corners, a 100 MHz clock and a 5 percent derate on every delay. The three
 asynchronous inputs are held to 2 ns into their first stage with no hold check, lowgain to
-5 ns, and ready leaves 3 ns before the controller's next edge. Synthesised by Yosys at the
+5 ns, and ready must arrive 3 ns before the controller's next edge. Synthesised by Yosys at the
 typical Liberty alone (the logic bench), the block is 34 cells (12 sg13g2_dfrbpq_1) and 798 um2.
 The flow's own synthesis, the clock tree and the port buffers give 43 cells and 889 um2 in a die
 of 130.56 by 132.30 um, which the stock power grid's rings set. The flow bench reads OpenROAD's
@@ -275,7 +275,7 @@ skew_over_hot       14.98      3.03      11.95      13.4         66.5         -1
 
 The gate rppd (159 kohm at the base branch, 128 kohm at the port branch) slows the gate edge to
 about 10 ns at typical, so the common-mode ring stays below 1 uV at its peak and the output
-settles within 11 to 16 ns. The 80 ns count leaves at least 64 ns of margin at every corner, and
+settles within 11 to 16 ns. The 80 ns count leaves 63.99 ns of margin or more at every corner, and
 the ring at ready's rise is 17.9 dB or more below its peak, against the modechange_cm_ring row's
 -12 dB. After the edge of the change to low gain the pair current peaks 3.24 percent high at
 fast_cold for a few nanoseconds, and the common-mode return ratio at that current is -7.30 dB

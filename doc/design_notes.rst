@@ -696,7 +696,7 @@ On the drawn branches modechange reads the common-mode ring at ready's rise 17.9
 and skew_under_cold) to 22.2 dB (fast_cold) below its peak, and the output settles within
 0.5 dB 11.0 to 16.0 ns after the gate edge. The row modechange_cm_ring holds the ring to -12 dB,
 6 dB above the worst corner, so a ring twice as large still passes. READY_CYCLES stays at 8
-(80 ns at 100 MHz), five times the slowest settling, which leaves at least 64 ns of margin.
+(80 ns at 100 MHz), five times the slowest settling, which leaves 63.95 ns of margin or more.
 
 The pair current now peaks 3.24 percent high at fast_cold (2.90 percent at skew_over_cold), so
 ``make cmloop-peak`` runs at 1.035 times the reference, where the function bench's pair current
@@ -874,3 +874,8 @@ lets seed 150 converge, to Sdd21 of 14.41 dB and abs(Sdd12) of -46.87 dB, and th
 record had all 200 seeds at each corner (table in the datasheet). The figures of the unfaulted
 benches at typical and slow_hot did not move by a printed digit. The 20 seeds of the sign-off
 run had never met such a draw.
+
+The clean-clone CI run of 2565596, the final design with the operating-point guess, took
+1,150 s on 8 cores (about 100 s for the inputs, 613 s for the table, 419 s for the faults).
+Every configuration ended in SIGNOFF PASS and the five faults were caught. Its figures agree
+with those of f3547a2 to the printed digits, the largest change being 0.0003 dB in a P1dB.

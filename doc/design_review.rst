@@ -194,8 +194,8 @@ the abstracts, and their figures from the sign-off run or the record that each r
        only the kit's sg13g2_buf_4 in transistors. The tone runs only around each change.
        Compression steps are 5 ns long, and the low-gain sweep starts at -20 dBm. The model
        bench is split by state, and its fit takes 2 dB steps.
-     - The clean-clone CI run of f3547a2 took 1,117 s on 8 cores (the table 570 s, the faults
-       434 s), with modechange at 155 to 164 s a corner and each model half at 63 to 77 s.
+     - The clean-clone CI run of 2565596 took 1,150 s on 8 cores (the table 613 s, the faults
+       419 s), with modechange at 166 to 190 s a corner and each model half at 54 to 76 s.
    * - M2
      - A request and a chirp that arrive in the same period let the state change up to three
        periods into the chirp, which a check against the synchronised chirp cannot see.
@@ -302,7 +302,7 @@ the abstracts, and their figures from the sign-off run or the record that each r
      - flow/run.tcl gives the stock flow one thread. The flow's inputs build side by side with
        the tests and layouts (``make -j 4 check``), and the CI time is recorded with the
        landing.
-     - The clean-clone CI run of f3547a2: 1,117 s on 8 cores, the eight flow runs at 52 to
+     - The clean-clone CI run of 2565596: 1,150 s on 8 cores, the eight flow runs at 52 to
        55 s of CPU each.
    * - N8
      - ``make powerup`` read the pair 30 ns after the ramp, where it was still 2 percent short

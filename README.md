@@ -85,7 +85,7 @@ once ready is high.
 ## Results
 
 Worst value of each row over the four locked corners and the four lot-skew corners, from
-`signoff run signoff/remneut.toml` in the clean-clone CI run of f3547a2 (`.ci/run` with an
+`signoff run signoff/remneut.toml` in the clean-clone CI run of 2565596 (`.ci/run` with an
 empty HOME, `make -j 4 check`), which ended in SIGNOFF PASS on all three configurations. Every
 transistor row simulates the extracted remneut_core (pair, Cn, feed, mirror and the base step
 branch) and the extracted remneut_step_port, with the matching networks in schematic, because
@@ -227,7 +227,7 @@ Liberty corner, and the SDC holds the 5 percent derate. After the flow, flow/tim
 one corner at a time with the flow's SPEF and reports OpenROAD's worst slacks and design-rule
 violators. The flow bench prints them with the detailed router's final count. signoff runs the
 bench once for each corner of remneut.toml, although no corner bears on it, and the eight runs
-of the CI run of f3547a2 gave the same figures, each in 52 to 55 s of CPU:
+of the CI run of 2565596 gave the same figures, each in 52 to 55 s of CPU:
 
 | Figure | Value |
 |---|---|
