@@ -73,7 +73,8 @@ $(FLOW_NETLIST): rtl/remneut_gain_ctrl.sv $(FLOW_SOURCES)
 	tclsh flow/run.tcl build/flow
 
 # The modechange bench runs the flow's routed netlist in Icarus through d_cosim. OpenROAD
-# writes it without a timescale, and Icarus would give it 1 s, so one is put in front. The kit's
+# writes it without a timescale, and Icarus would give it 1 s, so one is put in front, and the
+# logic bench runs the same file. The kit's
 # cell models carry zero delays, and their specify blocks only draw Icarus's "sorry" notes,
 # which are dropped.
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -103,7 +104,7 @@ doc/figures/remneut_gain_ctrl.png: layout/plot.py $(FLOW_NETLIST)
 # One signoff sim runs every bench side by side, one ngspice thread a run. Lower TYPICAL_JOBS on
 # a shared or small machine.
 TYPICAL_JOBS ?= $(words $(BENCHES))
-typical: netlist gds synth flow cosim
+typical: netlist gds flow cosim
 	@mkdir -p build/typical
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(TYPICAL_JOBS) > build/typical/benches.txt 2>&1 || status=1; \
@@ -130,7 +131,7 @@ rules: gds
 	done; exit $$status
 
 # SIGN-OFF
-check: test netlist gds lef rules synth flow cosim
+check: test netlist gds lef rules flow cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] post_numbers.tcl]
 
-# Noise figure over the sweep, read at the band's centre and edges.
-proc rfpost::noiseSweep {path} {
+# Frequencies and noise figures of the sweep, which must reach into the band
+proc rfpost::noiseCurve {path} {
     set table [rfpost::readTable $path]
     set frequencies [rfpost::column $table frequency]
     rfpost::checkRising $frequencies "[file tail $path] frequency" 1
@@ -14,6 +14,12 @@ proc rfpost::noiseSweep {path} {
     if {![llength $band]} {
         rfpost::fail "[file tail $path]: no point from 24.0 to 24.25 GHz"
     }
+    list $frequencies $nf $band
+}
+
+# Noise figure at the band's centre and the worst in the band
+proc rfpost::noiseSweep {path} {
+    lassign [noiseCurve $path] frequencies nf band
     dict create nf_db [rfpost::interpolate $frequencies $nf 24.125e9] \
         nf_band_max_db [tcl::mathfunc::max {*}$band] points [llength $frequencies]
 }

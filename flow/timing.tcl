@@ -22,13 +22,12 @@ set ::clock_tree_built 1
 read_sdc [file join $flowDir remneut_gain_ctrl.sdc]
 set_propagated_clock [all_clocks]
 set spef [file join $results 6_final.spef]
-if {[file isfile $spef]} {
-    read_spef $spef
-    set parasitics 6_final.spef
-} else {
-    estimate_parasitics -global_routing
-    set parasitics "global routing estimate"
+if {![file isfile $spef]} {
+    puts stderr "timing.tcl: the flow wrote no $spef"
+    exit 1
 }
+read_spef $spef
+set parasitics 6_final.spef
 
 # REPORT
 file delete $report

@@ -105,22 +105,21 @@ proc logicbench::synthesise {folder} {
     return $netlist
 }
 
-# The flow's routed netlist, copied into folder behind a timescale, because OpenROAD writes
-# none and the testbench's own would otherwise carry over to it.
-proc logicbench::routedNetlist {source folder} {
+# The flow's routed netlist as make cosim leaves it, behind a timescale of its own, because
+# OpenROAD writes none and the testbench's would otherwise carry over to it.
+proc logicbench::routedNetlist {path} {
     variable top
-    if {![file isfile $source]} {
-        rfpost::fail "routed netlist $source not found: run make flow"
+    if {![file isfile $path]} {
+        rfpost::fail "routed netlist $path not found: run make cosim"
     }
-    set body [join [rfpost::readLines $source] \n]
-    if {![regexp -line "^module $top \\(" $body]} {
-        rfpost::fail "[file tail $source] holds no module $top"
+    set lines [rfpost::readLines $path]
+    if {[string trim [lindex $lines 0]] ne "`timescale 1ns / 1ps"} {
+        rfpost::fail "[file tail $path] does not begin with its timescale"
     }
-    set netlist [file join $folder ${top}_routed.v]
-    set channel [open $netlist w]
-    puts -nonewline $channel "`timescale 1ns / 1ps\n$body"
-    close $channel
-    return $netlist
+    if {![regexp -line "^module $top \\(" [join $lines \n]]} {
+        rfpost::fail "[file tail $path] holds no module $top"
+    }
+    return $path
 }
 
 # Cell count and area from the stat report of the synthesis.
@@ -157,8 +156,7 @@ rfpost::run logic {
     lassign [logicbench::cellReport [file join $folder $logicbench::top.cells.txt]] cells area
 
     # SELF-CHECKING TESTBENCH, RTL AND ROUTED NETLIST
-    set routed [logicbench::routedNetlist [file join $logicbench::root build flow results ihp-sg13g2 \
-        $logicbench::top base 6_final.v] $folder]
+    set routed [logicbench::routedNetlist [file join $logicbench::root build rtl ${logicbench::top}_routed.v]]
     set cellFiles [list [file join $cellModels sg13g2_stdcell.v] [file join $cellModels sg13g2_udp.v]]
     set selfBench [file join $rtl remneut_gain_ctrl_tb.sv]
     set model [file join $logicbench::root model remneut.sv]

@@ -105,22 +105,20 @@ test cells-2 {a report without a cell count fails} -body {
 } -result {cells.txt: no cell count}
 
 # ROUTED NETLIST
-test routed-1 {the routed netlist is copied behind a timescale} -body {
-    set folder [file join $scratch routed]
-    file mkdir $folder
-    set copy [logicbench::routedNetlist [file join $casesDir logic_routed.v] $folder]
-    set lines [split [readText $copy] \n]
-    list [file tail $copy] [lindex $lines 0] [lindex $lines 1] \
-        [expr {[readText $copy] eq "`timescale 1ns / 1ps\n[readText [file join $casesDir logic_routed.v]]"}]
-} -result {remneut_gain_ctrl_routed.v {`timescale 1ns / 1ps} {module remneut_gain_ctrl (chirp_active,} 1}
+test routed-1 {the routed netlist behind its timescale is taken as it is} -body {
+    set path [file join $scratch remneut_gain_ctrl_routed.v]
+    writeText $path "`timescale 1ns / 1ps\n[readText [file join $casesDir logic_routed.v]]"
+    expr {[logicbench::routedNetlist $path] eq $path}
+} -result 1
 
-test routed-2 {a missing netlist, or one without the module, fails} -body {
+test routed-2 {a missing netlist, one without its timescale, or one without the module, fails} -body {
     set other [file join $scratch other.v]
-    writeText $other "module remneut_gain_ctrl_cosim (clk);\nendmodule\n"
-    list [errorOf {logicbench::routedNetlist [file join $scratch absent.v] $scratch}] \
-        [errorOf {logicbench::routedNetlist $other $scratch}]
-} -result [list "routed netlist [file join $scratch absent.v] not found: run make flow" \
-    {other.v holds no module remneut_gain_ctrl}]
+    writeText $other "`timescale 1ns / 1ps\nmodule remneut_gain_ctrl_cosim (clk);\nendmodule\n"
+    list [errorOf {logicbench::routedNetlist [file join $scratch absent.v]}] \
+        [errorOf {logicbench::routedNetlist [file join $casesDir logic_routed.v]}] \
+        [errorOf {logicbench::routedNetlist $other}]
+} -result [list "routed netlist [file join $scratch absent.v] not found: run make cosim" \
+    {logic_routed.v does not begin with its timescale} {other.v holds no module remneut_gain_ctrl}]
 
 # THE BENCH
 proc runBench {environment} {

@@ -50,9 +50,8 @@ try {
 
         # NOISE FIGURE
         foreach corner $corners {
-            set table [rfpost::readTable [file join $noise ${corner}_lowgain_$lowgain.0 nfsweep.dat]]
-            rfpost::noiseSweep [file join $noise ${corner}_lowgain_$lowgain.0 nfsweep.dat]
-            set rows [lmap f [rfpost::column $table frequency] nf [rfpost::column $table nf_db] {
+            lassign [rfpost::noiseCurve [file join $noise ${corner}_lowgain_$lowgain.0 nfsweep.dat]] frequencies values
+            set rows [lmap f $frequencies nf $values {
                 list [expr {$f / 1e9}] $nf
             }]
             writeColumns [file join $data nf${suffix}_$corner.dat] "frequency_ghz nf_db" $rows
