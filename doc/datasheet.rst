@@ -226,7 +226,8 @@ asynchronous inputs are held to 2 ns into their first stage with no hold check, 
 typical Liberty alone (the logic bench), the block is 34 cells (12 sg13g2_dfrbpq_1) and 798 um2.
 The flow's own synthesis, the clock tree and the port buffers give 43 cells and 889 um2 in a die
 of 130.56 by 132.30 um, which the stock power grid's rings set. The flow bench reads OpenROAD's
-reports with one Liberty corner loaded at a time and the routed parasitics:
+reports with one Liberty corner loaded at a time and the routed parasitics (the flow's SPEF of
+the routed layout), in the sign-off run named under Performance:
 
 ==================================  ==========  ==========  ==========
 Figure                              Limit       slow        fast

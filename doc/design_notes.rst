@@ -879,3 +879,10 @@ The clean-clone CI run of 2565596, the final design with the operating-point gue
 1,150 s on 8 cores (about 100 s for the inputs, 613 s for the table, 419 s for the faults).
 Every configuration ended in SIGNOFF PASS and the five faults were caught. Its figures agree
 with those of f3547a2 to the printed digits, the largest change being 0.0003 dB in a P1dB.
+
+After a reading of the change, the logic bench takes the timescaled routed netlist that make
+leaves for the mode-change image instead of writing a copy of its own, ``make check`` no longer
+builds a Yosys netlist that nothing read, and the timing script requires the flow's SPEF rather
+than falling back to an estimate. The clean-clone CI run of 2c679a5 then took 1,197 s on 8
+cores (the table 669 s, the faults 402 s), ended in SIGNOFF PASS on all three configurations,
+and gave every figure of 2565596 unchanged.
